@@ -1,0 +1,46 @@
+bias start-up from a ramped supply
+.include circuit/bias.spice
+
+XDUT vctl iba ibb ready 0 bias
+
+* supply ramp through 10 Ohm
+Vramp vs 0 pwl(0 0 1u 1.0)
+Rsrc vs vctl 10
+
+* comparator bias devices
+Viref iba iba_load 0
+XLA iba_load iba_load 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB ibb ibb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* READY wire and the two logic inputs it drives
+CREADY ready 0 10f
+XRN1 rdy1 ready 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP1 rdy1 ready vctl vctl sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN2 rdy2 ready 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP2 rdy2 ready vctl vctl sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+CRDY1 rdy1 0 2f
+CRDY2 rdy2 0 2f
+
+.options method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* fast ramp: 1 us, then 5 us to settle
+tran 2n 6u 0 5n
+wrdata bias_start_1us.dat time v(vctl) i(viref) v(ready)
+
+* slow ramp: 100 us, then 5 us to settle
+alter @vramp[pwl] = [ 0 0 100u 1.0 ]
+tran 20n 105u 0 50n
+wrdata bias_start_100us.dat time v(vctl) i(viref) v(ready)
+.endc
+.end

@@ -1,0 +1,24 @@
+Vigrect whole rectifier, EMF stepped on from zero output
+* Leaves, levels above, coil fixture. The EMF for the loaded peak vpk comes from emf.spice.
+.include circuit/nlower.spice
+.include circuit/pswitch.spice
+.include circuit/comparator.spice
+.include circuit/compensation.spice
+.include circuit/bulk_switch.spice
+.include circuit/bias.spice
+.include circuit/active_diode.spice
+.include circuit/vigrect.spice
+.include benches/emf.spice
+.include benches/source.spice
+
+XDUT ACP ACN VOUT VCTL 0 vigrect
+
+.control
+set num_threads=1
+option method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6
+save all @m.xdut.xada.xsw.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xadb.xsw.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 0.1n 16u 0 0.2n
+set filetype=binary
+write rect.raw
+.endc
+.end
