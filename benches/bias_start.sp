@@ -38,9 +38,9 @@ set wr_vecnames
 tran 2n 6u 0 5n
 wrdata bias_start_1us.dat time v(vctl) i(viref) v(ready)
 
-* slow ramp: 100 us, then 5 us to settle
+* slow ramp: 100 us, then 10 us to settle; the final value is the last 5% of the run
 alter @vramp[pwl] = [ 0 0 100u 1.0 ]
-tran 20n 105u 0 50n
+tran 20n 110u 0 50n
 wrdata bias_start_100us.dat time v(vctl) i(viref) v(ready)
 .endc
 .end

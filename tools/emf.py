@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from vigrect.kit import header  # noqa: E402
-from vigrect import post  # noqa: E402
+from vigrect import measure  # noqa: E402
+from vigrect.raw import read_raw  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PEAKS = [1.0, 1.2, 1.5, 1.8]
@@ -43,7 +44,11 @@ def measure(folder, emf):
         f.write(done.stdout + done.stderr)
     if done.returncode != 0 or not os.path.exists(os.path.join(folder, "rect.raw")):
         raise RuntimeError(f"ngspice failed in {folder}")
-    return post.rect_figures(folder)["vpk_measured_v"]
+    waves = read_raw(os.path.join(folder, "rect.raw"))
+    t = waves["time"]
+    start, stop = measure.window(t)
+    measure.steady_output(t, waves["vout"])
+    return measure.input_peak(t, waves["acp"] - waves["acn"], start, stop)
 
 
 def search(vpk, out, tolerance, rounds):

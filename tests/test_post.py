@@ -1,0 +1,307 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import PERIOD, PROBE, ROOT, RectRun, bias_run, offset_run, write_wrdata
+from vigrect import post
+
+RECT_FIGURES = ["vce_pct", "pce_pct", "reverse_pct", "t90_us", "controller_uw", "vctl_uw",
+                "vpk_measured_v", "ripple_mv", "max_device_v", "pulses_per_half_cycle",
+                "overshoot_mv", "lead_ns"]
+LINE = re.compile(r"^(\w+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)$")
+
+
+def run(bench, folder, capsys):
+    code = post.main(["post", bench, str(folder)])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figures(out):
+    values = {}
+    for line in out.splitlines():
+        match = LINE.match(line)
+        assert match, line
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def failed(code, out, err, reason):
+    """Exit 1, nothing on stdout, one line on stderr naming the reason."""
+    assert code == 1
+    assert out == ""
+    assert err.count("\n") == 1 and err.endswith("\n")
+    assert re.search(reason, err), err
+    return True
+
+
+# rect
+
+def dense_reference(rect):
+    """Figures of the synthetic run taken on a fine uniform grid, apart from the code under test."""
+    t = np.linspace(30 * PERIOD, 40 * PERIOD, 2000001)
+    span = 10 * PERIOD
+    vout = rect.vout(t)
+    acp, acn = rect.inputs(t)
+    current = rect.switch(t, "a")[1] + rect.switch(t, "b")[1]
+    mean = np.trapezoid(vout, t) / span
+    load_power = np.trapezoid(vout**2 / rect.rload, t) / span
+    input_power = rect.vp**2 / (2 * rect.rin)
+    forward = np.trapezoid(np.maximum(current, 0), t)
+    reverse = -np.trapezoid(np.minimum(current, 0), t)
+    start = np.linspace(0, 2e-6, 2000001)
+    rise = rect.vout(start) - 0.9 * mean
+    t90 = start[np.nonzero((rise[:-1] < 0) & (rise[1:] >= 0))[0][-1]]
+    return {
+        "vce_pct": 100 * mean / rect.vp,
+        "pce_pct": 100 * load_power / input_power,
+        "reverse_pct": 100 * reverse / forward,
+        "t90_us": 1e6 * t90,
+        "controller_uw": 1e6 * (np.trapezoid(vout * current, t) / span - load_power),
+        "vctl_uw": 1e6 * rect.ictl * mean,
+        "vpk_measured_v": rect.vp,
+        "ripple_mv": 1e3 * (vout.max() - vout.min()),
+        "max_device_v": rect.vp,
+        "pulses_per_half_cycle": 1,
+        "overshoot_mv": 1e3 * np.max(np.maximum(acp, acn) - vout),
+        "lead_ns": -1e9 * rect.late,
+    }
+
+
+def test_rect_figures(tmp_path, capsys, rect_run):
+    rect_run.write(tmp_path)
+    code, out, err = run("rect", tmp_path, capsys)
+    assert code == 0, err
+    assert [line.split(" = ")[0] for line in out.splitlines()] == RECT_FIGURES
+    values = figures(out)
+    expected = dense_reference(rect_run)
+    # the reverse current lasts a few samples of the 600 per cycle, hence its looser match
+    tolerance = {"vce_pct": 1e-3, "pce_pct": 1e-3, "reverse_pct": 3e-2, "t90_us": 1e-3,
+                 "controller_uw": 1e-3, "vctl_uw": 1e-5, "vpk_measured_v": 1e-4, "ripple_mv": 1e-3,
+                 "max_device_v": 1e-4, "overshoot_mv": 1e-3, "lead_ns": 0.1}
+    for name in RECT_FIGURES:
+        assert values[name] == pytest.approx(expected[name], rel=tolerance.get(name, 0)), name
+    assert values["pulses_per_half_cycle"] == 1
+
+
+def test_rect_reads_the_direction_from_the_voltage(tmp_path, capsys):
+    # both probes read the same sign whichever way the current flows
+    rect = RectRun(late=1e-9)
+
+    def flip(vectors):
+        vectors[PROBE.format("xada")] = -vectors[PROBE.format("xada")]
+        vectors[PROBE.format("xadb")] = -vectors[PROBE.format("xadb")]
+
+    rect.write(tmp_path, change=flip)
+    code, out, err = run("rect", tmp_path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    expected = dense_reference(rect)
+    assert values["reverse_pct"] == pytest.approx(expected["reverse_pct"], rel=3e-2)
+    assert values["reverse_pct"] > 0.5
+    assert values["lead_ns"] == pytest.approx(-1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late_a, late_b", [(0.3e-9, 1e-9), (1e-9, 0.3e-9)])
+def test_rect_lead_is_the_later_switch(tmp_path, capsys, late_a, late_b):
+    RectRun(late=late_a, late_b=late_b).write(tmp_path)
+    code, out, err = run("rect", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["lead_ns"] == pytest.approx(-1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("node, peak", [("v(acp)", 0.25), ("v(acn)", 0.75)])
+def test_rect_overshoot_of_either_input(tmp_path, capsys, rect_run, node, peak):
+    # one input rises 50 mV higher at one of its peaks in the window
+    def bump(vectors):
+        t = vectors["time"] - (35 + peak) * PERIOD
+        vectors[node] = vectors[node] + 0.05 * np.exp(-(t / 1e-9) ** 2)
+
+    rect_run.write(tmp_path, change=bump)
+    code, out, err = run("rect", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["overshoot_mv"] == pytest.approx(350.0, abs=1.0)
+
+
+@pytest.mark.parametrize("drop", ["i(vctlj)", "i(vload)", "v(vctl)", "v(xdut.xadb.gate)",
+                                  PROBE.format("xada"), PROBE.format("xadb")])
+def test_rect_missing_vector(tmp_path, capsys, rect_run, drop):
+    rect_run.write(tmp_path, drop=[drop])
+    assert failed(*run("rect", tmp_path, capsys), "no vector")
+
+
+def test_rect_device_node_missing_from_the_raw_file(tmp_path, capsys, rect_run):
+    rect_run.write(tmp_path, drop=["v(xdut.wella)"])
+    assert failed(*run("rect", tmp_path, capsys), r"no vector xdut\.wella")
+
+
+def test_rect_missing_files(tmp_path, capsys, rect_run):
+    assert failed(*run("rect", tmp_path, capsys), "rect.raw")
+    rect_run.write(tmp_path)
+    os.remove(tmp_path / "cells.spice")
+    assert failed(*run("rect", tmp_path, capsys), "cells.spice")
+    os.remove(tmp_path / "run.sp")
+    assert failed(*run("rect", tmp_path, capsys), "run.sp")
+
+
+def test_rect_nan(tmp_path, capsys, rect_run):
+    def spoil(vectors):
+        vectors["v(vout)"][-500] = np.nan
+
+    rect_run.write(tmp_path, change=spoil)
+    assert failed(*run("rect", tmp_path, capsys), "NaN")
+
+
+def test_rect_not_steady(tmp_path, capsys):
+    # settling with 1 us: the last ten cycles still sit several percent above the ten before
+    RectRun(tau=1e-6).write(tmp_path)
+    assert failed(*run("rect", tmp_path, capsys), "not steady")
+
+
+def test_rect_garbled_raw(tmp_path, capsys, rect_run):
+    rect_run.write(tmp_path)
+    path = tmp_path / "rect.raw"
+    path.write_bytes(path.read_bytes()[:-1000])
+    assert failed(*run("rect", tmp_path, capsys), "cut short")
+
+
+def test_rect_missed_pulse_is_reported(tmp_path, capsys, rect_run):
+    def skip(vectors):
+        t = vectors["time"]
+        gone = (t > 33 * PERIOD) & (t < 33.5 * PERIOD)
+        vectors["v(xdut.xada.gate)"] = np.where(gone, vectors["v(vctl)"], vectors["v(xdut.xada.gate)"])
+        vectors[PROBE.format("xada")] = np.where(gone, 0.0, vectors[PROBE.format("xada")])
+
+    rect_run.write(tmp_path, change=skip)
+    code, out, err = run("rect", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["pulses_per_half_cycle"] == 0
+
+
+# offset
+
+OFFSET_NAMES = ["time", "v(in)", "v(vout)", "v(vctl)", "v(cmp)", "v(ofs)", "v(gate)"]
+
+
+def write_offset(folder, level, run_columns):
+    t, vin, vout, cmp, vctl, ofs = run_columns
+    write_wrdata(folder / f"offset_{level}.dat", OFFSET_NAMES, [t, vin, vout, vctl, cmp, ofs, vctl - cmp])
+
+
+@pytest.mark.parametrize("first, second", [("1v0", "1v6"), ("1v6", "1v0")])
+def test_offset_figures(tmp_path, capsys, first, second):
+    write_offset(tmp_path, first, offset_run(5e-3, -3e-3))
+    write_offset(tmp_path, second, offset_run(-7e-3, 2e-3, vout=1.6))
+    code, out, err = run("offset", tmp_path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["offset_mv", "offset_reset_mv", "vc_mv"]
+    assert values["offset_mv"] == pytest.approx(-6.95, abs=2e-3)
+    assert values["offset_reset_mv"] == pytest.approx(-3.05, abs=2e-3)
+    assert values["vc_mv"] == pytest.approx(1.95 + 6.95, abs=2e-3)
+
+
+def test_offset_clamped_input_fails(tmp_path, capsys):
+    write_offset(tmp_path, "1v0", offset_run(5e-3, -3e-3))
+    write_offset(tmp_path, "1v6", offset_run(5e-3, -3e-3, vout=1.6, clamp=0.2e-3))
+    assert failed(*run("offset", tmp_path, capsys), "clamped")
+
+
+def test_offset_missing_level_or_column(tmp_path, capsys):
+    write_offset(tmp_path, "1v0", offset_run(5e-3, -3e-3))
+    assert failed(*run("offset", tmp_path, capsys), "offset_1v6.dat")
+    t, vin, vout, cmp, vctl, ofs = offset_run(5e-3, -3e-3)
+    write_wrdata(tmp_path / "offset_1v6.dat", OFFSET_NAMES[:5], [t, vin, vout, vctl, cmp])
+    assert failed(*run("offset", tmp_path, capsys), "no vector ofs")
+
+
+def test_offset_garbled_line(tmp_path, capsys):
+    write_offset(tmp_path, "1v0", offset_run(5e-3, -3e-3))
+    write_offset(tmp_path, "1v6", offset_run(5e-3, -3e-3))
+    path = tmp_path / "offset_1v6.dat"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300][:40]
+    path.write_text("\n".join(lines) + "\n")
+    assert failed(*run("offset", tmp_path, capsys), "fields")
+
+
+def test_offset_comparator_never_crosses(tmp_path, capsys):
+    t, vin, vout, cmp, vctl, ofs = offset_run(5e-3, -3e-3)
+    write_offset(tmp_path, "1v0", (t, vin, vout, 0 * cmp, vctl, ofs))
+    write_offset(tmp_path, "1v6", offset_run(5e-3, -3e-3))
+    assert failed(*run("offset", tmp_path, capsys), "never crosses")
+
+
+# bias_start
+
+BIAS_NAMES = ["time", "v(vctl)", "i(viref)", "v(ready)"]
+
+
+def write_bias(folder, label, columns):
+    write_wrdata(folder / f"bias_start_{label}.dat", BIAS_NAMES, columns)
+
+
+@pytest.mark.parametrize("slow", ["1us", "100us"])
+def test_bias_start_figures(tmp_path, capsys, slow):
+    # one ramp starts 0.5 us after its end and settles at 5 uA, the other 0.2 us and 6.5 uA
+    for label, ramp_end in (("1us", 1e-6), ("100us", 100e-6)):
+        if label == slow:
+            write_bias(tmp_path, label, bias_run(ramp_end))
+        else:
+            write_bias(tmp_path, label, bias_run(ramp_end, delay=0.2e-6, final=6.5e-6))
+    code, out, err = run("bias_start", tmp_path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["t_start_us", "iref_ua"]
+    assert values["t_start_us"] == pytest.approx(0.5 + 0.2 * math.log(10), rel=2e-3)
+    assert values["iref_ua"] == pytest.approx(6.5, rel=1e-4)
+
+
+def test_bias_start_reference_never_starts(tmp_path, capsys):
+    write_bias(tmp_path, "1us", bias_run(1e-6))
+    write_bias(tmp_path, "100us", bias_run(100e-6, final=0.0, leak=2e-9))
+    assert failed(*run("bias_start", tmp_path, capsys), "outside 2 to 10 uA")
+
+
+def test_bias_start_missing_file(tmp_path, capsys):
+    write_bias(tmp_path, "1us", bias_run(1e-6))
+    assert failed(*run("bias_start", tmp_path, capsys), "bias_start_100us.dat")
+
+
+# command line
+
+def test_folder_from_signoff_dir(tmp_path, capsys, monkeypatch, rect_run):
+    rect_run.write(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "rect"]) == 0
+    assert len(capsys.readouterr().out.splitlines()) == len(RECT_FIGURES)
+
+
+def test_usage_errors(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "rect"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert post.main(["post", "nobench", "."]) == 1
+    assert "usage" in capsys.readouterr().err
+
+
+def test_module_run_from_the_project_root(tmp_path, rect_run):
+    rect_run.write(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "vigrect.post", "rect"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert all(LINE.match(line) for line in result.stdout.splitlines())
+    assert len(result.stdout.splitlines()) == len(RECT_FIGURES)
+
+    os.remove(tmp_path / "rect.raw")
+    result = subprocess.run([sys.executable, "-m", "vigrect.post", "rect", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.count("\n") == 1

@@ -1,0 +1,439 @@
+"""Measurements on simulated waveforms: arrays in, numbers out."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+CARRIER_HZ = 13.56e6
+PERIOD = 1 / CARRIER_HZ
+
+
+# waveform basics
+
+def series(t, *ys):
+    """Checked float arrays: one time axis, equal lengths, all finite."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or len(t) < 2:
+        raise MeasureError("time axis needs at least two points")
+    if not np.all(np.isfinite(t)):
+        raise MeasureError("time axis holds NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time axis goes backwards")
+    out = [t]
+    for y in ys:
+        y = np.asarray(y, dtype=float)
+        if y.shape != t.shape:
+            raise MeasureError(f"waveform of {y.shape} points against {t.shape} time points")
+        if not np.all(np.isfinite(y)):
+            raise MeasureError("waveform holds NaN or infinity")
+        out.append(y)
+    return out
+
+
+def at(t, y, when):
+    """Linear interpolation of y at the times when."""
+    return np.interp(when, t, y)
+
+
+def span(t, ys, start, stop):
+    """Samples within [start, stop], with interpolated end points."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(
+            f"span {start:.4g} to {stop:.4g} s lies outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = [np.concatenate(([at(t, y, start)], y[inside], [at(t, y, stop)])) for y in ys]
+    return times, values
+
+
+def integral(t, y):
+    """Trapezoidal integral on a non-uniform time axis."""
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def mean(t, y, start, stop):
+    t, y = series(t, y)
+    times, (values,) = span(t, [y], start, stop)
+    return integral(times, values) / (stop - start)
+
+
+def crossings(t, y, level=0.0, direction=0):
+    """Interpolated times where y crosses level: +1 upward, -1 downward, 0 both."""
+    above = y >= level
+    up = ~above[:-1] & above[1:]
+    down = above[:-1] & ~above[1:]
+    if direction > 0:
+        edges = up
+    elif direction < 0:
+        edges = down
+    else:
+        edges = up | down
+    index = np.nonzero(edges)[0]
+    y0 = y[index]
+    y1 = y[index + 1]
+    t0 = t[index]
+    t1 = t[index + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def with_zeros(t, y):
+    """The same piecewise-linear waveform with its zero crossings added as samples."""
+    index = np.nonzero(np.sign(y[:-1]) * np.sign(y[1:]) < 0)[0]
+    if len(index) == 0:
+        return t, y
+    zeros = t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
+    times = np.insert(t, index + 1, zeros)
+    values = np.insert(y, index + 1, 0.0)
+    return times, values
+
+
+def window(t, cycles=10, period=PERIOD):
+    """The last cycles carrier periods of the run."""
+    stop = float(t[-1])
+    start = stop - cycles * period
+    if start < t[0]:
+        raise MeasureError(f"run of {t[-1] - t[0]:.4g} s is shorter than {cycles} cycles")
+    return start, stop
+
+
+# rect: output level and input peak
+
+def steady_output(t, vout, period=PERIOD, cycles=10, tolerance=0.002):
+    """Mean output over the window, refused if it moved by tolerance since the cycles before."""
+    t, vout = series(t, vout)
+    start, stop = window(t, cycles, period)
+    before = start - cycles * period
+    if before < t[0]:
+        raise MeasureError(f"run is shorter than {2 * cycles} cycles, so steady state cannot be judged")
+    now = mean(t, vout, start, stop)
+    earlier = mean(t, vout, before, start)
+    if not abs(now - earlier) < tolerance * abs(now):
+        raise MeasureError(
+            f"output not steady: mean {now:.6g} V over the window, {earlier:.6g} V over the cycles before")
+    return now
+
+
+def half_cycles(t, vdiff, start, stop, hysteresis=0.1):
+    """Complete half cycles (begin, end, sign) between zero crossings of vdiff.
+
+    A crossing only counts once vdiff has gone past a tenth of its peak on the other
+    side, so ringing around zero during the dead time does not split a half cycle.
+    """
+    t, vdiff = series(t, vdiff)
+    times, (values,) = span(t, [vdiff], start, stop)
+    band = hysteresis * np.max(np.abs(values))
+    if band <= 0:
+        raise MeasureError("input difference is zero over the window")
+    state = np.where(values > band, 1, np.where(values < -band, -1, 0))
+    marked = np.nonzero(state)[0]
+    if len(marked) == 0:
+        raise MeasureError("no half cycle in the window")
+    filled = state[marked]
+    flips = marked[1:][filled[1:] != filled[:-1]]
+    zeros = crossings(times, values, 0.0)
+    bounds = []
+    for index in flips:
+        earlier = zeros[zeros <= times[index]]
+        if len(earlier) == 0:
+            raise MeasureError("half cycle without a zero crossing")
+        bounds.append((earlier[-1], state[index]))
+    halves = [(begin, end, int(sign)) for (begin, sign), (end, _) in zip(bounds[:-1], bounds[1:])]
+    if len(halves) < 2:
+        raise MeasureError("fewer than two complete half cycles in the window")
+    return halves
+
+
+def input_peak(t, vdiff, start, stop):
+    """Mean of the peaks of |vdiff| in each complete half cycle."""
+    t, vdiff = series(t, vdiff)
+    peaks = []
+    for begin, end, _ in half_cycles(t, vdiff, start, stop):
+        inside = (t >= begin) & (t <= end)
+        peaks.append(np.max(np.abs(vdiff[inside])))
+    return float(np.mean(peaks))
+
+
+def vce_pct(vout_mean, vpk):
+    if not vpk > 0:
+        raise MeasureError(f"input peak {vpk} V is not positive")
+    return 100 * vout_mean / vpk
+
+
+# rect: power and charge
+
+def power(t, v, i, start, stop):
+    """Mean of v * i over [start, stop]."""
+    t, v, i = series(t, v, i)
+    return mean(t, v * i, start, stop)
+
+
+def pce_pct(load_power, input_power):
+    if not input_power > 0:
+        raise MeasureError(f"input power {input_power:.4g} W is not positive")
+    return 100 * load_power / input_power
+
+
+def directed_current(probe, vin, vout):
+    """Channel current from IN to VOUT.
+
+    The BSIM4 probe swaps drain and source with the voltage, so its own sign means
+    nothing and the direction comes from the voltage across the switch.
+    """
+    probe, vin, vout = (np.asarray(x, dtype=float) for x in (probe, vin, vout))
+    return np.abs(probe) * np.sign(vin - vout)
+
+
+def charge(t, current, start, stop):
+    """Forward and reverse charge of a current over [start, stop], both positive."""
+    t, current = series(t, current)
+    times, (values,) = span(t, [current], start, stop)
+    times, values = with_zeros(times, values)
+    forward = integral(times, np.maximum(values, 0.0))
+    reverse = -integral(times, np.minimum(values, 0.0))
+    return forward, reverse
+
+
+def reverse_pct(forward, reverse):
+    if not forward > 0:
+        raise MeasureError(f"forward charge {forward:.4g} C is not positive")
+    return 100 * reverse / forward
+
+
+def controller_uw(t, vout, channel_current, load_power, start, stop):
+    """Power through the switches that does not reach the load, in uW."""
+    return 1e6 * (power(t, vout, channel_current, start, stop) - load_power)
+
+
+# rect: start-up and output
+
+def t90_us(t, vout, final):
+    """Last upward crossing of 90% of the final output, in us."""
+    t, vout = series(t, vout)
+    if not final > 0:
+        raise MeasureError(f"final output {final} V is not positive")
+    times = crossings(t, vout, 0.9 * final, +1)
+    if len(times) == 0:
+        raise MeasureError("output never rises through 90% of its final value")
+    return 1e6 * float(times[-1])
+
+
+def ripple_mv(t, vout, start, stop):
+    t, vout = series(t, vout)
+    _, (values,) = span(t, [vout], start, stop)
+    return 1e3 * float(np.max(values) - np.min(values))
+
+
+def overshoot_mv(t, vout, inputs, start, stop):
+    """Largest input above the output over [start, stop], in mV."""
+    t, vout, *inputs = series(t, vout, *inputs)
+    _, values = span(t, [vout, *inputs], start, stop)
+    return 1e3 * float(max(np.max(vin - values[0]) for vin in values[1:]))
+
+
+def max_device_v(devices):
+    """Largest voltage between any two terminals; devices holds lists of terminal arrays."""
+    if not devices:
+        raise MeasureError("no device to check")
+    worst = 0.0
+    for terminals in devices:
+        stack = np.vstack(terminals)
+        if not np.all(np.isfinite(stack)):
+            raise MeasureError("device terminal voltage holds NaN or infinity")
+        worst = max(worst, float(np.max(stack.max(axis=0) - stack.min(axis=0))))
+    return worst
+
+
+# rect: gate pulses
+
+def gate_pulses(t, gate, vctl):
+    """Gate pulses as (fall, rise) times through vctl / 2; an unfinished pulse has rise NaN."""
+    level = gate - 0.5 * vctl
+    falls = crossings(t, level, 0.0, -1)
+    rises = crossings(t, level, 0.0, +1)
+    pulses = []
+    for fall in falls:
+        later = rises[rises > fall]
+        pulses.append((float(fall), float(later[0]) if len(later) else np.nan))
+    return pulses
+
+
+def pulses_per_half_cycle(t, vdiff, gate_a, gate_b, vctl, start, stop):
+    """Pulse count farthest from one over the complete half cycles of the window.
+
+    Switch A should fire once while ACP is above ACN, and B once in the other half.
+    A pulse of the wrong switch makes that half count at least two.
+    """
+    t, vdiff, gate_a, gate_b, vctl = series(t, vdiff, gate_a, gate_b, vctl)
+    falls_a = np.array([fall for fall, _ in gate_pulses(t, gate_a, vctl)])
+    falls_b = np.array([fall for fall, _ in gate_pulses(t, gate_b, vctl)])
+    counts = []
+    for begin, end, sign in half_cycles(t, vdiff, start, stop):
+        own, other = (falls_a, falls_b) if sign > 0 else (falls_b, falls_a)
+        count = int(np.sum((own >= begin) & (own < end)))
+        if np.any((other >= begin) & (other < end)):
+            count = max(count, 2)
+        counts.append(count)
+    return max(counts, key=lambda count: (abs(count - 1), count))
+
+
+# rect: switch-off timing
+
+def current_zero(t, current, gate, vctl, fall, rise, fit=1e-9):
+    """Time at which the directed channel current of one pulse reaches zero.
+
+    If the current turns negative after its peak and before the gate is back at
+    vctl / 2, that crossing is the zero. Otherwise the current over the fit interval
+    ending where the gate has risen by a tenth of vctl from its low is extrapolated
+    along a straight line. A pulse that never carries forward current reads its
+    zero at the gate fall.
+    """
+    times, (values, gates) = span(t, [current, gate], fall, rise)
+    peak = int(np.argmax(values))
+    if values[peak] <= 0:
+        return fall
+    downs = crossings(times[peak:], values[peak:], 0.0, -1)
+    if len(downs):
+        return float(downs[0])
+
+    level = np.min(gates) + 0.1 * at(t, vctl, rise)
+    ups = crossings(times, gates - level, 0.0, +1)
+    end = float(ups[-1]) if len(ups) else rise
+    begin = end - fit
+    if begin < t[0]:
+        raise MeasureError("fit interval starts before the run")
+    fit_times, (fit_values,) = span(t, [current], begin, end)
+    slope, offset = np.polyfit(fit_times - end, fit_values, 1)
+    if not slope < 0:
+        raise MeasureError(f"current not falling before switch-off at {rise * 1e6:.4f} us")
+    return end - offset / slope
+
+
+def switch_leads_ns(t, current, gate, vctl, start, stop, fit=1e-9):
+    """Current zero minus gate rise, in ns, for each pulse of one switch that ends in [start, stop]."""
+    t, current, gate, vctl = series(t, current, gate, vctl)
+    leads = []
+    for fall, rise in gate_pulses(t, gate, vctl):
+        if np.isnan(rise) or not start <= rise <= stop:
+            continue
+        zero = current_zero(t, current, gate, vctl, fall, rise, fit)
+        leads.append(1e9 * (zero - rise))
+    return leads
+
+
+def lead_ns(leads):
+    """Latest switch-off: the smallest lead of all pulses."""
+    leads = list(leads)
+    if not leads:
+        raise MeasureError("no switch pulse in the window")
+    return min(leads)
+
+
+# offset
+
+def crossing_reading(t, difference, output, half, begin, end, direction, rate, settle=20e-9):
+    """Time and IN - VOUT where the comparator output first crosses half supply in [begin, end].
+
+    A reading is refused when IN - VOUT moved by less than half the ramp over the
+    settle time before the crossing. That is the mark of an input clamped to VOUT
+    by the switch, and its reading would sit near zero whatever the threshold.
+    """
+    times = crossings(t, output - half, 0.0, direction)
+    times = times[(times >= begin) & (times <= end)]
+    edge = "upward" if direction > 0 else "downward"
+    if len(times) == 0:
+        raise MeasureError(f"comparator output never crosses half supply {edge}")
+    when = float(times[0])
+    if when - settle < t[0]:
+        raise MeasureError("comparator crossing too close to the start of the run")
+    sign = 1 if direction > 0 else -1
+    moved = sign * (at(t, difference, when) - at(t, difference, when - settle))
+    if moved < 0.5 * rate * settle:
+        raise MeasureError(
+            f"IN - VOUT stalls before the {edge} crossing (moved {1e3 * moved:.3f} mV in "
+            f"{1e9 * settle:.0f} ns): input clamped")
+    return when, float(at(t, difference, when))
+
+
+def offset_mv(t, vin, vout, cmp, vctl, ofs, rate=1e5):
+    """Set and reset thresholds of the comparator, as IN - VOUT in mV.
+
+    The rising ramp runs from the last time IN is within a tenth of its swing of
+    its low to the first time it falls a tenth below its high after that. rate is
+    the bench's ramp rate in V/s, used to refuse a clamped input (see
+    crossing_reading). The bench drives IN through 1 Ohm so that this never happens.
+    """
+    t, vin, vout, cmp, vctl, ofs = series(t, vin, vout, cmp, vctl, ofs)
+    difference = vin - vout
+    half = 0.5 * vctl
+    top = int(np.argmax(vin))
+    low = float(np.min(vin[:top + 1]))
+    swing = float(vin[top]) - low
+    if swing <= 0:
+        raise MeasureError("input never ramps up")
+    start = t[np.nonzero(vin[:top + 1] <= low + 0.1 * swing)[0][-1]]
+    falling = np.nonzero(vin[top:] < vin[top] - 0.1 * swing)[0]
+    stop = t[top + falling[0]] if len(falling) else t[-1]
+
+    set_time, set_value = crossing_reading(t, difference, cmp, half, start, stop, +1, rate)
+    ofs_up = crossings(t, ofs - half, 0.0, +1)
+    ofs_up = ofs_up[ofs_up >= set_time]
+    if len(ofs_up) == 0:
+        raise MeasureError("OFS never goes high after the comparator has set")
+    _, reset_value = crossing_reading(t, difference, cmp, half, ofs_up[0], t[-1], -1, rate)
+    return 1e3 * set_value, 1e3 * reset_value
+
+
+def largest(values):
+    """The value of largest magnitude, keeping its sign; the first on a tie."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to pick from")
+    return max(values, key=abs)
+
+
+# bias start-up
+
+def bias_start(t, vctl, iref, ready, ramp_end, tail=0.05, band=0.1, low=2e-6, high=10e-6):
+    """Settling time after the supply ramp (us) and final reference current (uA).
+
+    The final current is the mean over the last tail of the run. It must lie within
+    low to high, so a reference that never started (leakage only) is refused rather
+    than read as settled at once.
+    """
+    t, vctl, iref, ready = series(t, vctl, iref, ready)
+    begin = t[-1] - tail * (t[-1] - t[0])
+    if not ramp_end < begin:
+        raise MeasureError(f"run ends too soon after the ramp end at {ramp_end * 1e6:.4g} us")
+    final = mean(t, iref, begin, t[-1])
+    if not low <= final <= high:
+        raise MeasureError(
+            f"final reference current {final * 1e6:.4g} uA lies outside {low * 1e6:g} to {high * 1e6:g} uA")
+    if not ready[-1] > 0.5 * vctl[-1]:
+        raise MeasureError(f"READY is {ready[-1]:.4g} V at the end, below half of VCTL")
+
+    limit = band * abs(final)
+    after = t > ramp_end
+    times = np.concatenate(([ramp_end], t[after]))
+    values = np.concatenate(([at(t, iref, ramp_end)], iref[after]))
+    outside = np.nonzero(np.abs(values - final) > limit)[0]
+    if len(outside) == 0:
+        return 0.0, 1e6 * final
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise MeasureError("reference current is outside its band at the end of the run")
+    edge = final + limit if values[last] > final else final - limit
+    t0, t1 = times[last], times[last + 1]
+    y0, y1 = values[last], values[last + 1]
+    entered = t0 + (edge - y0) * (t1 - t0) / (y1 - y0)
+    return 1e6 * (entered - ramp_end), 1e6 * final
+
+
+def farthest(values, target):
+    """The value farthest from target; the first on a tie."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to pick from")
+    return max(values, key=lambda value: abs(value - target))
