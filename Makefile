@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables emf sim test signoff pending clean
+.PHONY: all setup tables savelist emf sim test signoff pending clean
 
 all: tables
 
@@ -15,14 +15,18 @@ setup:
 tables:
 	$(PYTHON) tools/tables.py --out build/tables --png doc/gmid.png
 
-emf:
+savelist:
+	$(PYTHON) tools/savelist.py
+
+# slow (about 15 minutes on 4 cores): run after a change to the load or the power stage
+emf: savelist
 	$(PYTHON) tools/emf.py --out build/emf --write benches/emf.spice
 
 # the main job: the rectifier at tt and 1.5 V peak
-sim:
+sim: savelist
 	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.5
 
-test: tables
+test: tables savelist
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -10,14 +10,14 @@ Vigrect whole rectifier, EMF stepped on from zero output
 .include circuit/vigrect.spice
 .include benches/emf.spice
 .include benches/source.spice
+.include benches/rect_save.spice
 
 XDUT ACP ACN VOUT VCTL 0 vigrect
 
 .control
 set num_threads=1
 option method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6
-save all @m.xdut.xada.xsw.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xadb.xsw.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.1n 16u 0 0.2n
+tran 0.1n 8u 0 0.2n
 set filetype=binary
 write rect.raw
 .endc

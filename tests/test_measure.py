@@ -452,6 +452,16 @@ def test_lead_fit_uses_the_interval_before_the_gate_rises():
     assert leads == pytest.approx([3.0], abs=1e-3)
 
 
+def test_lead_fit_skips_the_kick_just_before_the_gate_moves():
+    t = np.linspace(0, 100 * NS, 20001)
+    gate, current = switch_pulse(t, 20 * NS, 60 * NS, 63 * NS, edge=0.4 * NS)
+    # the driver's edge lifts the current by 1 mA in the 0.2 ns before the gate reaches 10%
+    kick = (t > 59.62 * NS) & (t < 60.2 * NS)
+    current = np.where(kick, current + 1e-3, current)
+    leads = measure.switch_leads_ns(t, current, gate, np.ones_like(t), 0.0, t[-1])
+    assert leads == pytest.approx([3.0], abs=1e-3)
+
+
 def test_lead_fit_follows_the_gate_low_level_and_supply():
     t = np.linspace(0, 100 * NS, 20001)
     gate, current = switch_pulse(t, 20 * NS, 60 * NS, 62 * NS)
@@ -524,6 +534,34 @@ def test_offset_negative_set_threshold_at_other_level():
     set_mv, reset_mv = measure.offset_mv(*offset_run(-7e-3, 2e-3, vout=1.6))
     assert set_mv == pytest.approx(-7.0 + 0.05, abs=1e-3)
     assert reset_mv == pytest.approx(2.0 - 0.05, abs=1e-3)
+
+
+def bench_stimulus(level):
+    """The offset bench's IN: slow rise (set), re-arm, step up so the latch sets, slow fall (reset)."""
+    t = np.linspace(0, 3e-6, 300001)
+    vin = np.interp(t, [0, 1.5e-6, 1.52e-6, 2.12e-6, 2.14e-6, 2.24e-6, 2.26e-6, 2.3e-6, 2.9e-6, 2.92e-6, 3e-6],
+                    [-0.1, -0.1, level - 0.03, level + 0.03, -0.1, -0.1, level + 0.08, level + 0.08,
+                     level + 0.02, -0.1, -0.1])
+    return t, vin, np.full_like(t, level)
+
+
+def test_offset_with_rearm_and_step_between_set_and_reset():
+    t, vin, vout = bench_stimulus(1.0)
+    ofs = ((t > 2.3e-6) & (t < 2.9e-6)).astype(float)
+    cmp = np.where(ofs > 0.5, vin - vout > 0.050, vin - vout > 0.004).astype(float)
+    set_mv, reset_mv = measure.offset_mv(t, vin, vout, cmp, np.ones_like(t), ofs)
+    assert set_mv == pytest.approx(4.0, abs=0.05)
+    assert reset_mv == pytest.approx(50.0, abs=0.05)
+
+
+def test_offset_reset_passes_over_a_fall_on_the_rising_ramp():
+    # the latch sets on the slow rise and OFS resets it at once; the reset reading is on the fall
+    t, vin, vout = bench_stimulus(1.6)
+    ofs = (((t > 1.85e-6) & (t < 1.86e-6)) | ((t > 2.3e-6) & (t < 2.9e-6))).astype(float)
+    cmp = np.where(ofs > 0.5, vin - vout > 0.045, vin - vout > -0.003).astype(float)
+    set_mv, reset_mv = measure.offset_mv(t, vin, vout, cmp, np.ones_like(t), ofs)
+    assert set_mv == pytest.approx(-3.0, abs=0.05)
+    assert reset_mv == pytest.approx(45.0, abs=0.05)
 
 
 def test_offset_clamped_input_fails():

@@ -15,7 +15,7 @@ from vigrect.raw import read_raw  # noqa: E402
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PEAKS = [1.0, 1.2, 1.5, 1.8]
 # loaded peak over EMF, from a first run of the whole rectifier
-START_GAIN = 3.3
+START_GAIN = {1.0: 3.45, 1.2: 3.24, 1.5: 3.07, 1.8: 2.95}
 
 
 def deck(emf):
@@ -35,7 +35,7 @@ def deck(emf):
     return "\n".join(lines) + "\n"
 
 
-def measure(folder, emf):
+def loaded_peak(folder, emf):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as f:
         f.write(deck(emf))
@@ -52,15 +52,38 @@ def measure(folder, emf):
 
 
 def search(vpk, out, tolerance, rounds):
-    emf = vpk / START_GAIN
+    """Proportional steps, falling back to bisection once the target is bracketed.
+
+    Near the controller's minimum supply the peak jumps as the active diodes take over, so a plain
+    proportional step can go back and forth across the jump.
+    """
+    low, high = None, None
+    emf = vpk / START_GAIN[vpk]
     for step in range(rounds):
         folder = os.path.join(out, f"vpk{vpk}", f"round{step}")
-        got = measure(folder, emf)
+        got = loaded_peak(folder, emf)
         print(f"vpk {vpk}: emf {emf:.5f} V gives {got:.4f} V", flush=True)
         if abs(got - vpk) <= tolerance * vpk:
             return emf, got
+        if got < vpk:
+            low = emf
+        else:
+            high = emf
         emf *= vpk / got
+        if low is not None and high is not None and not low < emf < high:
+            emf = (low + high) / 2
     raise RuntimeError(f"no EMF within {tolerance:.1%} of {vpk} V after {rounds} rounds")
+
+
+def previous(path):
+    """The peaks already in an EMF file, from its comment lines."""
+    found = {}
+    for line in open(path):
+        match = re.match(r"\* vpk ([0-9.]+) V: emf ([0-9.]+) V gave ([0-9.]+) V", line)
+        if match:
+            vpk, emf, got = (float(value) for value in match.groups())
+            found[vpk] = (emf, got)
+    return found
 
 
 def write(found, path):
@@ -87,10 +110,14 @@ def main():
     parser.add_argument("--tolerance", type=float, default=0.005)
     parser.add_argument("--rounds", type=int, default=5)
     parser.add_argument("--write", default="benches/emf.spice")
+    parser.add_argument("--peaks", type=float, nargs="*", default=PEAKS,
+                        help="search only these; the others keep their lines in the file being written")
     args = parser.parse_args()
-    with ThreadPoolExecutor(len(PEAKS)) as pool:
-        results = pool.map(lambda v: (v, search(v, os.path.abspath(args.out), args.tolerance, args.rounds)), PEAKS)
-        found = dict(results)
+    found = previous(args.write) if set(args.peaks) != set(PEAKS) else {}
+    with ThreadPoolExecutor(len(args.peaks)) as pool:
+        results = pool.map(lambda v: (v, search(v, os.path.abspath(args.out), args.tolerance, args.rounds)),
+                           args.peaks)
+        found.update(dict(results))
     write(found, args.write)
 
 

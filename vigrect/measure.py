@@ -281,14 +281,17 @@ def pulses_per_half_cycle(t, vdiff, gate_a, gate_b, vctl, start, stop):
 
 # rect: switch-off timing
 
-def current_zero(t, current, gate, vctl, fall, rise, fit=1e-9):
+def current_zero(t, current, gate, vctl, fall, rise, fit=1e-9, guard=0.3e-9):
     """Time at which the directed channel current of one pulse reaches zero.
 
     If the current turns negative after its peak and before the gate is back at
     vctl / 2, that crossing is the zero. Otherwise the current over the fit interval
-    ending where the gate has risen by a tenth of vctl from its low is extrapolated
-    along a straight line. A pulse that never carries forward current reads its
-    zero at the gate fall.
+    ending guard before the gate has risen by a tenth of vctl from its low is
+    extrapolated along a straight line. A pulse that never carries forward current
+    reads its zero at the gate fall.
+
+    The guard keeps the driver's turn-off edge out of the fit: the current kicks up
+    by about 1 mA in the 0.2 ns before the gate moves.
     """
     times, (values, gates) = span(t, [current, gate], fall, rise)
     peak = int(np.argmax(values))
@@ -300,7 +303,7 @@ def current_zero(t, current, gate, vctl, fall, rise, fit=1e-9):
 
     level = np.min(gates) + 0.1 * at(t, vctl, rise)
     ups = crossings(times, gates - level, 0.0, +1)
-    end = float(ups[-1]) if len(ups) else rise
+    end = (float(ups[-1]) if len(ups) else rise) - guard
     begin = end - fit
     if begin < t[0]:
         raise MeasureError("fit interval starts before the run")
@@ -360,30 +363,41 @@ def crossing_reading(t, difference, output, half, begin, end, direction, rate, s
 def offset_mv(t, vin, vout, cmp, vctl, ofs, rate=1e5):
     """Set and reset thresholds of the comparator, as IN - VOUT in mV.
 
-    The rising ramp runs from the last time IN is within a tenth of its swing of
-    its low to the first time it falls a tenth below its high after that. rate is
-    the bench's ramp rate in V/s, used to refuse a clamped input (see
-    crossing_reading). The bench drives IN through 1 Ohm so that this never happens.
+    The set reading is the first upward crossing of the comparator output after IN
+    has first been at its low (which arms the latch); the reset reading is the first
+    downward crossing after OFS has gone high. The bench may re-arm and step IN in
+    between. rate is the bench's ramp rate in V/s, used to refuse a clamped input
+    (see crossing_reading). The bench drives IN through 1 Ohm so that this never happens.
     """
     t, vin, vout, cmp, vctl, ofs = series(t, vin, vout, cmp, vctl, ofs)
     difference = vin - vout
     half = 0.5 * vctl
-    top = int(np.argmax(vin))
-    low = float(np.min(vin[:top + 1]))
-    swing = float(vin[top]) - low
+    low = float(np.min(vin))
+    swing = float(np.max(vin)) - low
     if swing <= 0:
         raise MeasureError("input never ramps up")
-    start = t[np.nonzero(vin[:top + 1] <= low + 0.1 * swing)[0][-1]]
-    falling = np.nonzero(vin[top:] < vin[top] - 0.1 * swing)[0]
-    stop = t[top + falling[0]] if len(falling) else t[-1]
+    start = t[np.nonzero(vin <= low + 0.1 * swing)[0][0]]
 
-    set_time, set_value = crossing_reading(t, difference, cmp, half, start, stop, +1, rate)
-    ofs_up = crossings(t, ofs - half, 0.0, +1)
-    ofs_up = ofs_up[ofs_up >= set_time]
-    if len(ofs_up) == 0:
-        raise MeasureError("OFS never goes high after the comparator has set")
-    _, reset_value = crossing_reading(t, difference, cmp, half, ofs_up[0], t[-1], -1, rate)
-    return 1e3 * set_value, 1e3 * reset_value
+    set_time, set_value = crossing_reading(t, difference, cmp, half, start, t[-1], +1, rate)
+    return 1e3 * set_value, 1e3 * reset_reading(t, difference, cmp, half, ofs, set_time, rate)
+
+
+def reset_reading(t, difference, cmp, half, ofs, after, rate, settle=20e-9):
+    """IN - VOUT at the first fall of the comparator output on a falling input with OFS high.
+
+    A fall while IN is still rising (the latch can set on the slow rising ramp, and
+    OFS then resets it at once) is passed over; a fall on a stalled input is refused
+    as a clamp by crossing_reading.
+    """
+    falls = crossings(t, cmp - half, 0.0, -1)
+    for when in falls[falls > after]:
+        if at(t, ofs, when) < at(t, half, when) or when - settle < t[0]:
+            continue
+        if at(t, difference, when) - at(t, difference, when - settle) > 0.5 * rate * settle:
+            continue
+        _, value = crossing_reading(t, difference, cmp, half, when, when, -1, rate, settle)
+        return value
+    raise MeasureError("comparator output never crosses half supply downward with OFS high on a falling input")
 
 
 def largest(values):

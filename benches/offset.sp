@@ -1,0 +1,54 @@
+comparator offset and reset threshold of one active diode
+
+.include circuit/comparator.spice
+.include circuit/compensation.spice
+.include circuit/pswitch.spice
+.include circuit/bulk_switch.spice
+.include circuit/bias.spice
+.include circuit/active_diode.spice
+
+* sources, each through 1 Ohm so that the switch cannot move IN
+* IN: arm, slow rise from -30 to +30 mV (set), arm again, step to +80 mV so that
+* the latch sets and OFS comes up, slow fall to +20 mV (reset). The fall stops
+* above VOUT, so the comparator output falls only once on it, at the reset.
+* INX is the other input: high while IN is low at the start, low afterwards.
+VOUTS VOUTS 0 1.0
+ROUT VOUTS VOUT 1
+VCTLJ VOUT VCTL 0
+VINS INS 0 pwl(0 -0.1 1.5u -0.1 1.52u 0.97 2.12u 1.03 2.14u -0.1 2.24u -0.1
++ 2.26u 1.08 2.3u 1.08 2.9u 1.02 2.92u -0.1 3u -0.1)
+RIN INS IN 1
+VINXS INXS 0 pwl(0 1.0 1.4u 1.0 1.42u 0)
+RINX INXS INX 1
+
+* device under test with its bulk switch and reference
+XBS IN VOUT WELL bulk_switch
+XBIAS VCTL IBA IBB READY 0 bias
+XDUT IN INX VOUT VCTL WELL IBA READY 0 active_diode
+* the other comparator's reference diode, the real load on IBB
+XLOAD IBB IBB 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.option method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(in) v(vout) v(vctl) v(xdut.out) v(xdut.ofs) v(xdut.gate)
+
+tran 0.1n 3u 0 0.2n
+let cmp = v(xdut.out)
+let ofs = v(xdut.ofs)
+let gate = v(xdut.gate)
+wrdata offset_1v0.dat time v(in) v(vout) v(vctl) cmp ofs gate
+
+alter vouts dc=1.6
+alter @vins[pwl] = [ 0 -0.1 1.5u -0.1 1.52u 1.57 2.12u 1.63 2.14u -0.1 2.24u -0.1 2.26u 1.68 2.3u 1.68 2.9u 1.62 2.92u -0.1 3u -0.1 ]
+alter @vinxs[pwl] = [ 0 1.6 1.4u 1.6 1.42u 0 ]
+tran 0.1n 3u 0 0.2n
+let cmp = v(xdut.out)
+let ofs = v(xdut.ofs)
+let gate = v(xdut.gate)
+wrdata offset_1v6.dat time v(in) v(vout) v(vctl) cmp ofs gate
+.endc
+.end

@@ -1,0 +1,174 @@
+* compensation
+* SR latch with arming, blanking and offset control, the start-up device and the
+* split gate driver of one active diode. Static CMOS on VCTL, lvt throughout.
+.subckt compensation IN INX OUT OFS GATE VCTL READY GND
+
+* input level detector, INLO high while IN is below about VCTL/2
+* L 1 keeps the crossbar current low, since IN passes mid-rail slowly twice a cycle
+XNDET INLO1 IN GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPDET INLO1 IN VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNINH INHI INLO1 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPINH INHI INLO1 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNINL INLO INHI GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPINL INLO INHI VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* inverted READY and comparator output, minimum logic unless noted
+XNRDY READYB READY GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPRDY READYB READY VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice minimum, it starts the reset path
+XNCMPB CMPB OUT GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPCMPB CMPB OUT VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* arming latch
+* SETA = INLO and READY; ARM is cleared by ON or by READY low
+XNSAA SETA INHI GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNSAB SETA READYB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSAA SETA INHI SA_M VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSAB SA_M READYB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNARBA ARMB SETA GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNARBB ARMB ARM GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPARBA ARMB SETA ARB_M VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPARBB ARB_M ARM VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNARMA ARM ON GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNARMB ARM READYB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNARMC ARM ARMB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPARMA ARM ON ARM_M1 VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPARMB ARM_M1 READYB ARM_M2 VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPARMC ARM_M2 ARMB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* on latch
+* ONB is pulled low by OUT and ARM (set) and high by RB (reset); a weak keeper
+* holds it in between. The set stack is the critical path to switch-on, so it is
+* wide (6 um each) and only one stage away from the driver.
+XNS1 ONB OUT ONB_S GND sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNS2 ONB_S ARM GND GND sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 12 um: lifts the 70 fF on ONB within 0.2 ns at 1.0 V
+XPRS ONB RB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* keeper, L 1 so that both set and reset overpower it tenfold
+XNKP ONB ON GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPKP ONB ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNON ON ONB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPON ON ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset, RB = not (OFS and CMPB, or INLO, or READYB)
+* the OFS and CMPB stack is 2 um, it is on the switch-off path
+XNR1 RB OFS RB_S GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR2 RB_S CMPB GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR3 RB INLO GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNR4 RB READYB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPR1 RB_P1 OFS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPR2 RB_P1 CMPB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPR3 RB_P2 INLO RB_P1 VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPR4 RB READYB RB_P2 VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* blanking, OFS = ON and ON delayed by an RC
+* 14 um of res_high_po (about 15 kOhm) on 100 fF of MIM gives tb of 2.4 ns at
+* VCTL 1.0 V and 1.7 ns at 1.6 V from set to OFS. OFS drops with ON at once.
+XNBL1 BLA ON GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPBL1 BLA ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBL BLA BLR GND sky130_fd_pr__res_high_po w=0.35 l=14
+XCBL BLR GND sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XNBL2 DEL BLR GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPBL2 DEL BLR VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFNA OFSB ON OFN_M GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNOFNB OFN_M DEL GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPOFNA OFSB ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOFNB OFSB DEL VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFS OFS OFSB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPOFS OFS OFSB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull-down driver, switch-on
+* DN rises through one 36 um pfet; the 160 um nfet moves the 4.4 pF gate to
+* VCTL/2 in about 0.3 ns at 1.0 V. The latch is held reset while READY is low,
+* so ONB is high and DN low.
+XNDN DN ONB GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPDN DN ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35
++ ad=10.4 as=10.4 pd=72.6 ps=72.6
+XMNG GATE DN GND GND sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16
++ ad=23.2 as=26.1 pd=164.6 ps=185
+* pull-up driver, switch-off
+* UP = not (ONB and READY): high turns the pull-up off while on and during start-up.
+* One NAND stage of 8 um drives the 220 fF of the 100 um pfet, which lifts the
+* gate to VCTL/2 in about 0.5 ns at 1.0 V. A larger pfet only adds pre-driver
+* charge, since Vc absorbs the switch-off delay.
+XNUPA UP ONB UP_M GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNUPB UP_M READY GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUPA UP ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUPB UP READY VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPG GATE UP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10
++ ad=14.5 as=17.4 pd=103 ps=124
+
+* start-up device
+* While READY is low GATE follows INX, so the two switches form a cross-coupled
+* bridge. Its well is GATE: GATE can sit above VCTL during start-up and INX swings
+* below ground, so neither well choice of VCTL or INX keeps both junctions off.
+* W 10 um is enough: a stronger device does not raise the start-up plateau of
+* VOUT, because the bridge then conducts backwards near the zero crossings.
+XMSU GATE READY INX GATE sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire loads: driver rails across the output devices (about 120 um of met1 each,
+* 0.1 fF/um), latch nets of 20 to 40 um
+CWDN DN 0 12f
+CWUP UP 0 12f
+CWONB ONB 0 4f
+CWRB RB 0 3f
+CWON ON 0 2f
+CWARM ARM 0 2f
+CWBLR BLR 0 2f
+CWIN INLO1 0 2f
+.ends compensation

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and read only the
+specification and the plan. Each finding below was fixed in the plan. The last column names the run that covers
+the finding and what that run shows now. Figures come from the schematic at the corner named, from
+``signoff run signoff/vigrect.toml`` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result now
+   * - 1
+     - Vc sized from the open input slope (60 to 70 mV/ns). While the switch conducts, IN - VOUT falls at only
+       Ron VOUT/L2 (5 to 11 mV/ns) from a 50 to 95 mV plateau, so a Vc of 60 to 150 mV resets the latch on the
+       turn-on spike or never, and the zero-crossing backstop had no detector.
+     - serious
+     - Vc = (off delay + lead) Ron VOUT/L2, about 10 to 25 mV. OFS is asserted a blanking time after set, and
+       the latch resets when the comparator falls with OFS asserted. The backstop is an unconditional reset
+       when IN falls below VCTL/2.
+     - rect at every corner at 1.2 and 1.8 V (vce_1v2, pce_1v8, reverse_1v2, reverse_1v8) with
+       pulses_per_half_cycle and lead_ns. RESULT_1
+   * - 2
+     - EMF stepped on at 1.8 V. With each gate at VOUT the switches act as PMOS diodes and the input rides 0.6
+       to 0.8 V above the output, to 2.3 to 2.6 V before READY.
+     - serious
+     - While READY is low each GATE follows the opposite input through a start-up device, so the switches form
+       a cross-coupled PMOS bridge. The latch starts locked when READY rises.
+     - Project row device_voltage (max_device_v at most 1.95 V at 1.2 and 1.8 V, every corner, whole run from
+       zero output). RESULT_2
+   * - 3
+     - Offset bench with IN fed through 1 kOhm. The switch pulls IN to VOUT before GATE moves, so a 40 mV
+       offset reads under 4 mV, and the reset figure is undefined.
+     - serious
+     - IN and VOUT are each driven through 1 Ohm. The set figure is read where the comparator output crosses
+       VCTL/2, and the reset figure on a falling ramp after set and blanking.
+     - offset bench and the row comparator_offset; the measurement test on a clamped waveform. The planted
+       fault (one input device shifted by 30 mV) is not built yet. RESULT_3
+   * - 4
+     - Reverse charge taken from the VOUT pin current. Each gate edge moves about 2 pC of gate displacement,
+       twice the 2% budget.
+     - serious
+     - Forward and reverse charge come from the switch devices' channel current, directed by the sign of
+       IN - VOUT. The transient uses gear integration.
+     - Measurement tests with a known displacement pulse and a probe whose sign is not the direction; rect rows
+       reverse_1v2 and reverse_1v8. RESULT_4
+   * - 5
+     - 20 mismatch samples at 1.8 V. At about 5 mV/ns a 4 mV offset sigma is 0.8 ns of timing sigma, and the
+       worst sample switches off 1.6 to 2.2 ns late.
+     - moderate
+     - A systematic switch-off lead of 0.3 to 1.5 ns at every corner and amplitude, and an offset sigma of at
+       most 3 mV. The model prints reverse charge over the 20 samples.
+     - lead_ns in rect; model_offsets.reverse_pct is not built yet (model). RESULT_5
+   * - 6
+     - ss_cold at 1.2 V with a 3 ns switch-on delay. IN keeps rising at 75 to 110 mV/ns until the switch
+       closes, an overshoot of 0.28 to 0.35 V.
+     - moderate
+     - Switch-on delay of at most 1.5 ns at every corner and amplitude, so the overshoot stays at most 0.15 V.
+     - rect at ss_cold (vce_1v2, main) with overshoot_mv printed. RESULT_6
+   * - 7
+     - bias_start on the 100 us ramp with the reference stuck at zero. The final current is leakage, the trace
+       is within 10% of it from the ramp's end, and the figure reads zero, a pass.
+     - serious
+     - The bench fails unless the final current lies within 2 to 10 uA and READY is high.
+     - bias_start on both ramps; the measurement test on a never-starting waveform. The planted fault that
+       removes the start-up device is not built yet. RESULT_7
+   * - 8
+     - Steady state at ff_hot. An 800 um pfet_01v8_lvt at 0.35 um leaks 58 uA from VOUT into the grounded
+       input, 5.6 to 6.0% reverse charge.
+     - serious
+     - Off-state leakage of at most 5 uA at ff_hot and VSD 1.65 V, with the on-resistance relaxed to 20 Ohm
+       and the gate to 4.5 pF so that a longer channel fits.
+     - rect rows reverse_1v2 and reverse_1v8 at ff_hot, with leakage in the channel current. RESULT_8
+   * - 9
+     - controller_power from VCTL alone misses the switches' gate coupling into VOUT and the bulk switches.
+     - moderate
+     - controller_uw is the mean of VOUT times the net channel current less the load power. vctl_uw is
+       printed beside it.
+     - rect row controller_power; the measurement test with a known gate-coupling loss. RESULT_9
+   * - 10
+     - The rect rows are held only on the schematic. If layout capacitance adds 2.3 ns to the comparator,
+       latch and driver, a switch that is off 0.3 ns early on the schematic is 2 ns late when drawn (about 3%
+       reverse charge), while the slow-ramp offset row, the only row of the analog configuration, cannot see
+       delay.
+     - serious
+     - The analog configuration of the drawn active diode also runs every rect row at its limits and corners,
+       with the extracted diode in both positions and the other blocks as schematics.
+     - Not built yet: the layout does not exist. Listed in signoff/pending.
