@@ -18,7 +18,7 @@ tables:
 savelist:
 	$(PYTHON) tools/savelist.py
 
-# slow (about 15 minutes on 4 cores): run after a change to the load or the power stage
+# slow (5 to 15 minutes on 4 cores): run after any circuit change that moves the input peak
 emf: savelist
 	$(PYTHON) tools/emf.py --out build/emf --write benches/emf.spice
 

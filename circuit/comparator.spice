@@ -53,10 +53,10 @@ XMB23 OB OA GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
 * follower holds OA near 0.3 V instead and lets go as MA11 takes over.
 XMFP VF GA VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF1 VF VF VF2 GND sky130_fd_pr__nfet_01v8_lvt w=3 l=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMF2 VF2 VF2 GND GND sky130_fd_pr__nfet_01v8_lvt w=3 l=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMF1 VF VF VF2 GND sky130_fd_pr__nfet_01v8_lvt w=12 l=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMF2 VF2 VF2 GND GND sky130_fd_pr__nfet_01v8_lvt w=12 l=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMFA VCTL VF OA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -23,7 +23,17 @@ XNRDY READYB READY GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPRDY READYB READY VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* local READY for the driver and start-up gates
+* The UP edge couples about 2 fF per 8 um gate into whatever drives READY. On the
+* shared line from the reference's weak driver that lifted READY 0.4 V above VCTL
+* (2.14 V, over the device rating), so those gates hang on this buffer instead.
+XNRDL READYL READYB GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRDL READYL READYB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * twice minimum, it starts the reset path
+* It trips near 0.6 VCTL at 1.0 V. Skewing it below VCTL/2 made the reset 1.3 ns
+* later at ss_cold (4.3% reverse charge at 1.2 V peak), so it stays balanced.
 XNCMPB CMPB OUT GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPCMPB CMPB OUT VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
@@ -143,11 +153,11 @@ XMNG GATE DN GND GND sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16
 * charge, since Vc absorbs the switch-off delay.
 XNUPA UP ONB UP_M GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNUPB UP_M READY GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
+XNUPB UP_M READYL GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPUPA UP ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPUPB UP READY VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XPUPB UP READYL VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPG GATE UP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10
 + ad=14.5 as=17.4 pd=103 ps=124
@@ -158,7 +168,7 @@ XMPG GATE UP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10
 * below ground, so neither well choice of VCTL or INX keeps both junctions off.
 * W 10 um is enough: a stronger device does not raise the start-up plateau of
 * VOUT, because the bridge then conducts backwards near the zero crossings.
-XMSU GATE READY INX GATE sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMSU GATE READYL INX GATE sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads: driver rails across the output devices (about 120 um of met1 each,

@@ -24,7 +24,7 @@ the finding and what that run shows now. Figures come from the schematic at the 
        the latch resets when the comparator falls with OFS asserted. The backstop is an unconditional reset
        when IN falls below VCTL/2.
      - rect at every corner at 1.2 and 1.8 V (vce_1v2, pce_1v8, reverse_1v2, reverse_1v8) with
-       pulses_per_half_cycle and lead_ns. RESULT_1
+       pulses_per_half_cycle and lead_ns. At 1.2 V VCE is 85.3 to 87.9% and reverse charge 0.002 to 1.00%; at 1.8 V PCE is 75.8 to 80.3% and reverse charge 0.000 to 0.26%. One pulse per half cycle everywhere; lead -1.59 to 2.42 ns. The static Vc is 46 to 58 mV, above the planned 10 to 25 mV, because the comparator lags about 30 mV on the conduction slope (listed).
    * - 2
      - EMF stepped on at 1.8 V. With each gate at VOUT the switches act as PMOS diodes and the input rides 0.6
        to 0.8 V above the output, to 2.3 to 2.6 V before READY.
@@ -32,7 +32,7 @@ the finding and what that run shows now. Figures come from the schematic at the 
      - While READY is low each GATE follows the opposite input through a start-up device, so the switches form
        a cross-coupled PMOS bridge. The latch starts locked when READY rises.
      - Project row device_voltage (max_device_v at most 1.95 V at 1.2 and 1.8 V, every corner, whole run from
-       zero output). RESULT_2
+       zero output). Met: 1.309 to 1.915 V at tt and 1.170 to 1.949 V over the corners, after the driver and start-up gates were moved onto a local READY buffer (READY had reached 2.14 to 2.21 V). The margin at ss_cold and 1.8 V is 1 mV (listed).
    * - 3
      - Offset bench with IN fed through 1 kOhm. The switch pulls IN to VOUT before GATE moves, so a 40 mV
        offset reads under 4 mV, and the reset figure is undefined.
@@ -40,7 +40,7 @@ the finding and what that run shows now. Figures come from the schematic at the 
      - IN and VOUT are each driven through 1 Ohm. The set figure is read where the comparator output crosses
        VCTL/2, and the reset figure on a falling ramp after set and blanking.
      - offset bench and the row comparator_offset; the measurement test on a clamped waveform. The planted
-       fault (one input device shifted by 30 mV) is not built yet. RESULT_3
+       fault (one input device shifted by 30 mV) is not built yet. offset bench at tt: set offset -5.6 to +5.3 mV in 17 of 20 samples. Three samples give no reset reading, because the latch resets on a dip of OUT that does not cross VCTL/2, so the row is pending. The clamped-waveform test passes (a clamped input is refused).
    * - 4
      - Reverse charge taken from the VOUT pin current. Each gate edge moves about 2 pC of gate displacement,
        twice the 2% budget.
@@ -48,40 +48,40 @@ the finding and what that run shows now. Figures come from the schematic at the 
      - Forward and reverse charge come from the switch devices' channel current, directed by the sign of
        IN - VOUT. The transient uses gear integration.
      - Measurement tests with a known displacement pulse and a probe whose sign is not the direction; rect rows
-       reverse_1v2 and reverse_1v8. RESULT_4
+       reverse_1v2 and reverse_1v8. Measurement tests pass. Reverse charge is 0.000 to 1.00% at 1.2 and 1.8 V over the corners.
    * - 5
      - 20 mismatch samples at 1.8 V. At about 5 mV/ns a 4 mV offset sigma is 0.8 ns of timing sigma, and the
        worst sample switches off 1.6 to 2.2 ns late.
      - moderate
      - A systematic switch-off lead of 0.3 to 1.5 ns at every corner and amplitude, and an offset sigma of at
        most 3 mV. The model prints reverse charge over the 20 samples.
-     - lead_ns in rect; model_offsets.reverse_pct is not built yet (model). RESULT_5
+     - lead_ns in rect; model_offsets.reverse_pct is not built yet (model). lead_ns is -1.59 ns at ss_cold and 1.2 V, outside the planned 0.3 to 1.5 ns, and 0.23 to 2.42 ns elsewhere; no whole-rectifier mismatch run exists yet (listed).
    * - 6
      - ss_cold at 1.2 V with a 3 ns switch-on delay. IN keeps rising at 75 to 110 mV/ns until the switch
        closes, an overshoot of 0.28 to 0.35 V.
      - moderate
      - Switch-on delay of at most 1.5 ns at every corner and amplitude, so the overshoot stays at most 0.15 V.
-     - rect at ss_cold (vce_1v2, main) with overshoot_mv printed. RESULT_6
+     - rect at ss_cold (vce_1v2, main) with overshoot_mv printed. Overshoot is 160 to 211 mV, over the planned 150 mV (listed), but VCE holds at 85.3% (ss_cold, 1.2 V) and 89.8% (ss_cold, 1.5 V).
    * - 7
      - bias_start on the 100 us ramp with the reference stuck at zero. The final current is leakage, the trace
        is within 10% of it from the ramp's end, and the figure reads zero, a pass.
      - serious
      - The bench fails unless the final current lies within 2 to 10 uA and READY is high.
      - bias_start on both ramps; the measurement test on a never-starting waveform. The planted fault that
-       removes the start-up device is not built yet. RESULT_7
+       removes the start-up device is not built yet. bias_start passes at every corner (0.56 to 0.60 us, 4.36 to 5.71 uA); the never-starting test fails the measurement as it must.
    * - 8
      - Steady state at ff_hot. An 800 um pfet_01v8_lvt at 0.35 um leaks 58 uA from VOUT into the grounded
        input, 5.6 to 6.0% reverse charge.
      - serious
      - Off-state leakage of at most 5 uA at ff_hot and VSD 1.65 V, with the on-resistance relaxed to 20 Ohm
        and the gate to 4.5 pF so that a longer channel fits.
-     - rect rows reverse_1v2 and reverse_1v8 at ff_hot, with leakage in the channel current. RESULT_8
+     - rect rows reverse_1v2 and reverse_1v8 at ff_hot, with leakage in the channel current. The switch is 1000 um at 0.55 um (4.1 uA off leakage at ff_hot from the switch table). At ff_hot reverse charge is 0.26 to 0.30%.
    * - 9
      - controller_power from VCTL alone misses the switches' gate coupling into VOUT and the bulk switches.
      - moderate
      - controller_uw is the mean of VOUT times the net channel current less the load power. vctl_uw is
        printed beside it.
-     - rect row controller_power; the measurement test with a known gate-coupling loss. RESULT_9
+     - rect row controller_power; the measurement test with a known gate-coupling loss. controller_uw is 348 uW at tt and 1.5 V (limit 400 uW, plan budget 330 uW, listed); the gate-coupling test passes.
    * - 10
      - The rect rows are held only on the schematic. If layout capacitance adds 2.3 ns to the comparator,
        latch and driver, a switch that is off 0.3 ns early on the schematic is 2 ns late when drawn (about 3%

@@ -45,3 +45,123 @@ Bias start-up bench too short
 The post script takes the final current as the mean over the last 5% of the run, which on the 100 us ramp
 began before the ramp's end, so the bench failed with "run ends too soon". The slow transient now runs 10 us
 past the ramp.
+
+Comparator too slow to switch on
+--------------------------------
+
+With matched W 16 um L 1 um input devices, about 19 fF on OA is charged by a current that only starts to grow
+at the crossing, and the switch-on delay was well over the 1.5 ns budget. A follower that holds OA near 0.3 V
+while IN is low (the OA floor) saves about 0.6 ns. The delay is still 2.07 ns at 1.2 V peak in the controller's
+own tt run, against the 1.5 ns budget, and the input overshoots VOUT by 170 to 190 mV. Not fixed.
+
+Load in triode
+--------------
+
+The L 2 um load went into triode when OA fell to 0 V and showed about 35 fF to OA. The OA floor keeps it in
+saturation.
+
+Push-pull threshold above the balance point
+-------------------------------------------
+
+A mis-sized push-pull stage put the OA threshold above the core's balance point, for a +30 mV offset. MPN and
+MPP were resized.
+
+Floor too close to the threshold
+--------------------------------
+
+With the floor within 0.1 V of the push-pull threshold the comparator could not reset at VCTL 1.6 V. At
+ff_hot the same margin closed again: the push-pull node reached only 1.1 V of a 1.6 V supply with IN far below
+VOUT, the comparator's falling threshold sat near -25 mV, and at 1.8 V peak the switch turned off 4.2 ns late
+(10.97% reverse charge, 71.0% PCE). Widening the floor's two diodes from 3 to 12 um lowers the floor by about
+55 mV, and ff_hot at 1.8 V now reads 0.26% and 75.8% (rect, schematic, signoff run).
+
+Systematic offset in the rectifier
+----------------------------------
+
+The in-circuit offset (+6 to +8 mV) differed from the DC bench, because the switch's well floats about 0.14 V
+above VOUT when the bulk switch is off. The loads were trimmed to 1.7 units in the offset bench.
+
+Comparator lag on the conduction slope
+--------------------------------------
+
+While the switch conducts IN - VOUT falls at only 5 to 10 mV/ns, and the comparator lags about 30 mV behind it,
+so the static compensating offset had to be 45 to 55 mV for a switch-off lead of about 1 ns. The lead is right
+in the rectifier, but the static Vc is above the 10 to 25 mV budget.
+
+Lead growing with amplitude
+---------------------------
+
+The lead grew from 0.8 to 2.3 ns with amplitude, because the logic and comparator speed up with VCTL. A capped
+PMOS path (MQ, MQL) hands part of the OFS current back once VCTL is well above VF.
+
+Slow reset through series PMOS
+------------------------------
+
+An AOI22 reset path with series PMOS gave a 1.7 ns off delay. The latch is now a jam latch with its own 12 um
+reset PMOS.
+
+Late pull-up turn-off
+---------------------
+
+The 160 um pull-up turned off late, with shoot-through and extra pre-driver charge. One NAND stage into a
+100 um pull-up saved about 25 uW and 0.1 ns.
+
+Controller power over its budget
+--------------------------------
+
+At 1.5 V peak and tt the controller takes 362 uW (limit 400 uW, design budget 330 uW): 164 uA of gate drive,
+about 25 uA of pre-driver and 2 x 29 uA of comparators. Not fixed.
+
+Start-up plateau below 0.8 V
+----------------------------
+
+While READY is low the cross-coupled bridge conducts backwards near the zero crossings, and VOUT settles at
+0.73 V at 1.2 V peak. A stronger start-up device did not raise it. The reference raises READY at about 0.5 to
+0.7 V of VCTL, so the rectifier still starts, but READY must not wait for 0.8 V.
+
+Start-up device in the offset bench
+-----------------------------------
+
+Grounding INX while READY was low let the start-up device turn the switch on backwards (about 10 mA). The bench
+holds INX high until the ramp starts.
+
+READY above VCTL
+----------------
+
+At 1.8 V peak READY reached 2.14 V at tt and 2.21 V at ss_cold, over the 1.95 V rating. The UP node's edge
+couples into the gates hung on READY, and the reference's READY driver is weak. The driver and start-up gates
+now hang on a local READY buffer in each compensation block. With the EMF found again after the floor change,
+the largest device voltage at 1.8 V peak is 1.915 V at tt and 1.949 V at ss_cold. What is left is the set
+stack's middle node, which swings below ground as OUT switches.
+
+Reset on a partial dip of OUT
+-----------------------------
+
+At ff_hot the latch resets while OUT dips only to 0.54 VCTL (1.0 V) or 0.77 VCTL (1.6 V), because the
+inverter that starts the reset path trips near 0.6 VCTL. The offset bench then sees no crossing of VCTL/2 at
+the reset, and its post script fails at ff_hot (the comparator_offset row runs at tt only, where OUT swings
+fully). Skewing that inverter low (0.48 to 0.51 VCTL at 1.0 V over corners) fixed the reading, but made the
+reset 1.3 ns later at ss_cold and raised the reverse charge at 1.2 V peak there from 0.79% to 4.32%, so it was
+reverted. With the lowered OA floor the same happens at tt in 3 of the 20 mismatch samples of the offset
+bench, so comparator_offset has no value there. Not fixed.
+
+Lead measurement and the driver kick
+------------------------------------
+
+The first lead measurement fitted the channel current over the 1 ns before the gate rose by 10%, and failed
+with "current not falling", because the driver's turn-off edge lifts the current by about 1 mA in the 0.2 ns
+before the gate moves. The fit now ends 0.3 ns before that point.
+
+Offset readings on the bench's sequence
+---------------------------------------
+
+The offset bench re-arms and steps IN between the set and the reset ramps, and at 1.6 V the latch sets on the
+slow rising ramp and OFS resets it at once. The measurement first took the step as the ramp, then read the
+reset on the rising ramp. It now takes the first rise of OUT after IN has been low, and the first fall with OFS
+high on a falling input.
+
+EMF at 1.0 V peak
+-----------------
+
+No EMF gives a loaded peak of 1.0 V at tt: an EMF of 0.2899 V gives 0.80 V with the controller not running, and
+0.2905 V gives 1.033 V with it running. The controller needs about 0.72 V of VCTL.

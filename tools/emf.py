@@ -15,7 +15,7 @@ from vigrect.raw import read_raw  # noqa: E402
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PEAKS = [1.0, 1.2, 1.5, 1.8]
 # loaded peak over EMF, from a first run of the whole rectifier
-START_GAIN = {1.0: 3.45, 1.2: 3.24, 1.5: 3.07, 1.8: 2.95}
+START_GAIN = {1.0: 3.45, 1.2: 3.236, 1.5: 3.078, 1.8: 2.995}
 
 
 def deck(emf):
