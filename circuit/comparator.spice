@@ -53,6 +53,8 @@ XMB23 OB OA GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
 * follower holds OA near 0.3 V instead and lets go as MA11 takes over.
 XMFP VF GA VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 12 um diodes: with 3 um the floor sat within 50 mV of the push-pull threshold
+* at ff_hot, and the comparator's falling threshold moved to about -25 mV
 XMF1 VF VF VF2 GND sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMF2 VF2 VF2 GND GND sky130_fd_pr__nfet_01v8_lvt w=12 l=1

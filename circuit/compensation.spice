@@ -1,6 +1,4 @@
 * compensation
-* SR latch with arming, blanking and offset control, the start-up device and the
-* split gate driver of one active diode. Static CMOS on VCTL, lvt throughout.
 .subckt compensation IN INX OUT OFS GATE VCTL READY GND
 
 * input level detector, INLO high while IN is below about VCTL/2

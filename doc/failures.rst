@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met while building the blocks, with its cause and the fix. Figures are from plain ngspice runs of
-the block's own bench at the corner named, on the schematic.
+Each failure met while building the blocks, with its cause and the fix. Every figure is from the schematic.
+Figures of the bias reference and of the comparator and compensation alone come from their own plain ngspice
+testbenches at the corner named (tt unless said). Figures of the whole rectifier or the offset bench come from
+``signoff run signoff/vigrect.toml`` or ``signoff sim`` of the rect and offset benches, as each entry says.
 
 Bias reference spread over corners
 ----------------------------------
@@ -52,7 +54,8 @@ Comparator too slow to switch on
 With matched W 16 um L 1 um input devices, about 19 fF on OA is charged by a current that only starts to grow
 at the crossing, and the switch-on delay was well over the 1.5 ns budget. A follower that holds OA near 0.3 V
 while IN is low (the OA floor) saves about 0.6 ns. The delay is still 2.07 ns at 1.2 V peak in the controller's
-own tt run, against the 1.5 ns budget, and the input overshoots VOUT by 170 to 190 mV. Not fixed.
+own tt run, against the 1.5 ns budget, and the input overshoots VOUT by 160 to 211 mV over the corners in
+the last signoff run. Not fixed.
 
 Load in triode
 --------------
@@ -109,8 +112,9 @@ The 160 um pull-up turned off late, with shoot-through and extra pre-driver char
 Controller power over its budget
 --------------------------------
 
-At 1.5 V peak and tt the controller takes 362 uW (limit 400 uW, design budget 330 uW): 164 uA of gate drive,
-about 25 uA of pre-driver and 2 x 29 uA of comparators. Not fixed.
+At 1.5 V peak and tt the controller takes 348 uW in the last signoff run (limit 400 uW, design budget
+330 uW). The controller's own tt run split it into 164 uA of gate drive, about 25 uA of pre-driver and
+2 x 29 uA of comparators. Not fixed.
 
 Start-up plateau below 0.8 V
 ----------------------------
