@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables savelist emf sim test signoff pending clean
+.PHONY: all setup tables emf sim layout test signoff pending clean
 
 all: tables
 
@@ -15,18 +15,18 @@ setup:
 tables:
 	$(PYTHON) tools/tables.py --out build/tables --png doc/gmid.png
 
-savelist:
-	$(PYTHON) tools/savelist.py
-
 # slow (5 to 15 minutes on 4 cores): run after any circuit change that moves the input peak
-emf: savelist
+emf:
 	$(PYTHON) tools/emf.py --out build/emf --write benches/emf.spice
 
+layout:
+	$(PYTHON) layout/active_diode.py --out build/gds/active_diode.gds
+
 # the main job: the rectifier at tt and 1.5 V peak
-sim: savelist
+sim:
 	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.5
 
-test: tables savelist
+test: tables
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

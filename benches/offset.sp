@@ -8,15 +8,15 @@ comparator offset and reset threshold of one active diode
 .include circuit/active_diode.spice
 
 * sources, each through 1 Ohm so that the switch cannot move IN
-* IN: arm, slow rise from -30 to +30 mV (set), arm again, step to +80 mV so that
-* the latch sets and OFS comes up, slow fall to +20 mV (reset). The fall stops
-* above VOUT, so the comparator output falls only once on it, at the reset.
+* IN: arm, slow rise from -60 to +60 mV (set), arm again, step to +140 mV so that
+* the latch sets and OFS comes up, slow fall to -20 mV (reset, read on GATE).
+* Both ramps run at 0.1 mV/ns, and their spans leave room for a 30 mV offset.
 * INX is the other input: high while IN is low at the start, low afterwards.
 VOUTS VOUTS 0 1.0
 ROUT VOUTS VOUT 1
 VCTLJ VOUT VCTL 0
-VINS INS 0 pwl(0 -0.1 1.5u -0.1 1.52u 0.97 2.12u 1.03 2.14u -0.1 2.24u -0.1
-+ 2.26u 1.08 2.3u 1.08 2.9u 1.02 2.92u -0.1 3u -0.1)
+VINS INS 0 pwl(0 -0.1 1.5u -0.1 1.52u 0.94 2.72u 1.06 2.74u -0.1 2.84u -0.1
++ 2.86u 1.14 2.9u 1.14 4.5u 0.98 4.52u -0.1 4.6u -0.1)
 RIN INS IN 1
 VINXS INXS 0 pwl(0 1.0 1.4u 1.0 1.42u 0)
 RINX INXS INX 1
@@ -36,16 +36,16 @@ set wr_singlescale
 set wr_vecnames
 save v(in) v(vout) v(vctl) v(xdut.out) v(xdut.ofs) v(xdut.gate)
 
-tran 0.1n 3u 0 0.2n
+tran 0.1n 4.6u 0 0.2n
 let cmp = v(xdut.out)
 let ofs = v(xdut.ofs)
 let gate = v(xdut.gate)
 wrdata offset_1v0.dat time v(in) v(vout) v(vctl) cmp ofs gate
 
 alter vouts dc=1.6
-alter @vins[pwl] = [ 0 -0.1 1.5u -0.1 1.52u 1.57 2.12u 1.63 2.14u -0.1 2.24u -0.1 2.26u 1.68 2.3u 1.68 2.9u 1.62 2.92u -0.1 3u -0.1 ]
+alter @vins[pwl] = [ 0 -0.1 1.5u -0.1 1.52u 1.54 2.72u 1.66 2.74u -0.1 2.84u -0.1 2.86u 1.74 2.9u 1.74 4.5u 1.58 4.52u -0.1 4.6u -0.1 ]
 alter @vinxs[pwl] = [ 0 1.6 1.4u 1.6 1.42u 0 ]
-tran 0.1n 3u 0 0.2n
+tran 0.1n 4.6u 0 0.2n
 let cmp = v(xdut.out)
 let ofs = v(xdut.ofs)
 let gate = v(xdut.gate)

@@ -1,5 +1,7 @@
 Vigrect whole rectifier, EMF stepped on from zero output
 * Leaves, levels above, coil fixture. The EMF for the loaded peak vpk comes from emf.spice.
+* vigrect.rectbench runs it with the run's models and cells, and writes the saves below from
+* that netlist, so that the switch probes and device terminals survive extraction.
 .include circuit/nlower.spice
 .include circuit/pswitch.spice
 .include circuit/comparator.spice
@@ -10,14 +12,15 @@ Vigrect whole rectifier, EMF stepped on from zero output
 .include circuit/vigrect.spice
 .include benches/emf.spice
 .include benches/source.spice
-.include benches/rect_save.spice
 
 XDUT ACP ACN VOUT VCTL 0 vigrect
+
+* saves
 
 .control
 set num_threads=1
 option method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6
-tran 0.1n 8u 0 0.2n
+tran 0.1n 5u 0 0.2n
 set filetype=binary
 write rect.raw
 .endc

@@ -66,28 +66,53 @@ def uneven_time(stop, points, seed=1):
 
 # comparator and bias benches
 
-def offset_run(set_at, reset_at, vout=1.0, clamp=None, step=0.5e-9):
-    """Offset bench columns with IN ramped at 0.1 mV/ns through thresholds set_at and reset_at.
+OFFSET_TIMES = [0, 1.5e-6, 1.52e-6, 2.72e-6, 2.74e-6, 2.84e-6, 2.86e-6, 2.9e-6, 4.5e-6, 4.52e-6, 4.6e-6]
 
-    IN is held 0.1 V below VOUT for 1 us, ramped 0.2 V up, held, then ramped down.
-    The thresholds are given as IN - VOUT in volts, and the comparator output takes
-    1 ns to switch. With clamp, IN sticks at VOUT + clamp on the way up, while the
-    output still switches as the source passes set_at.
+
+def offset_stimulus(level):
+    """The offset bench's IN at VOUT = level: arm, slow rise, arm, step, slow fall, arm."""
+    values = [-0.1, -0.1, level - 0.06, level + 0.06, -0.1, -0.1, level + 0.14, level + 0.14,
+              level - 0.02, -0.1, -0.1]
+    return OFFSET_TIMES, values
+
+
+def edge(t, when, width=1e-9):
+    """0 before when, 1 after, with a linear edge of width."""
+    return np.clip((t - when) / width, 0.0, 1.0)
+
+
+def offset_run(set_at, reset_at, vout=1.0, clamp=None, dip=1.0, step=0.5e-9):
+    """Offset bench columns (t, in, vout, cmp, vctl, ofs, gate) with set and reset thresholds.
+
+    The thresholds are IN - VOUT in volts; reset_at None means the latch only resets
+    when IN drops below VCTL/2. On the rising ramp the latch sets at set_at and, as in
+    the circuit, OFS resets it once the blanking time is over. The comparator output
+    dips at the reset by dip of the supply for 3 ns. Every edge takes 1 ns.
+    With clamp, IN sticks at VOUT + clamp wherever the source is above that.
     """
-    t = np.arange(0.0, 6.5e-6, step)
-    difference = np.interp(t, [0, 1e-6, 3e-6, 3.5e-6, 5.5e-6], [-0.1, -0.1, 0.1, 0.1, -0.1])
-    vin = vout + difference
+    t = np.arange(0.0, 4.6e-6, step)
+    vin = np.interp(t, *offset_stimulus(vout))
     if clamp is not None:
-        stuck = (t > 1e-6) & (t < 3.5e-6) & (difference > clamp)
-        vin = np.where(stuck, vout + clamp, vin)
-    set_time = 1e-6 + (set_at + 0.1) / RAMP
-    reset_time = 3.5e-6 + (0.1 - reset_at) / RAMP
-    cmp = np.clip((t - set_time) / 1e-9, 0.0, 1.0) - np.clip((t - reset_time) / 1e-9, 0.0, 1.0)
-    # the output starts high for 20 ns until the latch is armed
+        vin = np.where((t > 1.52e-6) & (vin > vout + clamp) & (t < 4.52e-6), vout + clamp, vin)
+    set_time = 1.52e-6 + (set_at + 0.06) / RAMP
+    blank = 2.4e-9
+    step_time = 2.86e-6
+    if reset_at is None:
+        reset_time = 4.52e-6
+    else:
+        reset_time = 2.9e-6 + (0.14 - reset_at) / RAMP
+
+    fall_time = min(2.9e-6 + (0.14 - set_at) / RAMP, 4.52e-6)
+    cmp = (edge(t, set_time) - edge(t, 2.74e-6) + edge(t, step_time)
+           - dip * (edge(t, reset_time) - edge(t, reset_time + 3e-9)) - edge(t, fall_time))
     cmp = np.where(t < 20e-9, 1.0, cmp)
-    ofs = np.where(t > set_time + 100e-9, vout, 0.0)
+    low = (edge(t, set_time) - edge(t, set_time + blank)
+           + edge(t, step_time) - edge(t, reset_time))
+    gate = vout * (1.0 - np.clip(low, 0.0, 1.0))
+    ofs = vout * (edge(t, set_time + blank) - edge(t, set_time + blank + 1e-9)
+                  + edge(t, step_time + blank) - edge(t, reset_time))
     supply = np.full_like(t, vout)
-    return t, vin, supply.copy(), vout * cmp, supply, ofs
+    return t, vin, supply.copy(), vout * cmp, supply, ofs, gate
 
 
 def bias_run(ramp_end, delay=0.5e-6, tau=0.2e-6, final=5e-6, stop=None, leak=0.0):
@@ -167,7 +192,7 @@ class RectRun:
             PROBE.format("xadb"): -np.abs(current_b),
         }
 
-    def write(self, folder, drop=(), change=None, points_per_cycle=600, seed=3):
+    def write(self, folder, drop=(), change=None, points_per_cycle=600, seed=3, case="rect"):
         t = uneven_time(self.cycles * PERIOD, self.cycles * points_per_cycle + 1, seed)
         vectors = self.vectors(t)
         if change:
@@ -175,7 +200,7 @@ class RectRun:
         names = [name for name in vectors if name not in drop]
         write_raw(os.path.join(folder, "rect.raw"), names, [vectors[name] for name in names])
         for name in ("run.sp", "cells.spice"):
-            shutil.copy(os.path.join(CASES, "rect", name), folder)
+            shutil.copy(os.path.join(CASES, case, name), folder)
         return vectors
 
 

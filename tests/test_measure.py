@@ -524,70 +524,71 @@ def test_pulse_without_forward_current_reads_its_whole_width():
 
 # comparator offset
 
+def offset_readings(run):
+    t, vin, vout, cmp, vctl, ofs, gate = run
+    return (measure.offset_set_mv(t, vin, vout, cmp, vctl),
+            measure.offset_reset_mv(t, vin, vout, gate, vctl))
+
+
 def test_offset_set_and_reset_thresholds():
-    set_mv, reset_mv = measure.offset_mv(*offset_run(5e-3, -3e-3))
+    set_mv, reset_mv = offset_readings(offset_run(5e-3, 50e-3))
     assert set_mv == pytest.approx(5.0 + 0.05, abs=1e-3)
-    assert reset_mv == pytest.approx(-3.0 - 0.05, abs=1e-3)
+    assert reset_mv == pytest.approx(50.0 + 0.15, abs=1e-3)
 
 
 def test_offset_negative_set_threshold_at_other_level():
-    set_mv, reset_mv = measure.offset_mv(*offset_run(-7e-3, 2e-3, vout=1.6))
+    set_mv, reset_mv = offset_readings(offset_run(-7e-3, 40e-3, vout=1.6))
     assert set_mv == pytest.approx(-7.0 + 0.05, abs=1e-3)
-    assert reset_mv == pytest.approx(2.0 - 0.05, abs=1e-3)
+    assert reset_mv == pytest.approx(40.0 + 0.15, abs=1e-3)
 
 
-def bench_stimulus(level):
-    """The offset bench's IN: slow rise (set), re-arm, step up so the latch sets, slow fall (reset)."""
-    t = np.linspace(0, 3e-6, 300001)
-    vin = np.interp(t, [0, 1.5e-6, 1.52e-6, 2.12e-6, 2.14e-6, 2.24e-6, 2.26e-6, 2.3e-6, 2.9e-6, 2.92e-6, 3e-6],
-                    [-0.1, -0.1, level - 0.03, level + 0.03, -0.1, -0.1, level + 0.08, level + 0.08,
-                     level + 0.02, -0.1, -0.1])
-    return t, vin, np.full_like(t, level)
+@pytest.mark.parametrize("offset", [30e-3, -30e-3])
+def test_offset_of_30_mv_is_read_on_both_ramps(offset):
+    set_mv, reset_mv = offset_readings(offset_run(offset, offset + 50e-3))
+    assert set_mv == pytest.approx(1e3 * offset + 0.05, abs=1e-3)
+    assert reset_mv == pytest.approx(1e3 * offset + 50.0 + 0.15, abs=1e-3)
 
 
-def test_offset_with_rearm_and_step_between_set_and_reset():
-    t, vin, vout = bench_stimulus(1.0)
-    ofs = ((t > 2.3e-6) & (t < 2.9e-6)).astype(float)
-    cmp = np.where(ofs > 0.5, vin - vout > 0.050, vin - vout > 0.004).astype(float)
-    set_mv, reset_mv = measure.offset_mv(t, vin, vout, cmp, np.ones_like(t), ofs)
-    assert set_mv == pytest.approx(4.0, abs=0.05)
-    assert reset_mv == pytest.approx(50.0, abs=0.05)
+def test_offset_reset_is_read_on_gate_when_out_dips_part_way():
+    # the self-timed reset lets OUT dip to 0.7 of the supply only
+    set_mv, reset_mv = offset_readings(offset_run(5e-3, 50e-3, dip=0.3))
+    assert set_mv == pytest.approx(5.05, abs=1e-3)
+    assert reset_mv == pytest.approx(50.15, abs=1e-3)
 
 
-def test_offset_reset_passes_over_a_fall_on_the_rising_ramp():
-    # the latch sets on the slow rise and OFS resets it at once; the reset reading is on the fall
-    t, vin, vout = bench_stimulus(1.6)
-    ofs = (((t > 1.85e-6) & (t < 1.86e-6)) | ((t > 2.3e-6) & (t < 2.9e-6))).astype(float)
-    cmp = np.where(ofs > 0.5, vin - vout > 0.045, vin - vout > -0.003).astype(float)
-    set_mv, reset_mv = measure.offset_mv(t, vin, vout, cmp, np.ones_like(t), ofs)
-    assert set_mv == pytest.approx(-3.0, abs=0.05)
-    assert reset_mv == pytest.approx(45.0, abs=0.05)
+def test_offset_reset_passes_over_the_rise_on_the_rising_ramp():
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, 50e-3)
+    rises = measure.crossings(t, gate - 0.5 * vctl, 0.0, +1)
+    assert len(rises) == 2
+    assert measure.offset_reset_mv(t, vin, vout, gate, vctl) == pytest.approx(50.15, abs=1e-3)
+
+
+def test_offset_reset_fails_when_only_the_unconditional_reset_acts():
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, None)
+    with pytest.raises(MeasureError, match="step of IN"):
+        measure.offset_reset_mv(t, vin, vout, gate, vctl)
 
 
 def test_offset_clamped_input_fails():
     # the switch holds IN 0.2 mV above VOUT while the comparator sets at +5 mV
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, 50e-3, clamp=0.2e-3)
     with pytest.raises(MeasureError, match="clamped"):
-        measure.offset_mv(*offset_run(5e-3, -3e-3, clamp=0.2e-3))
+        measure.offset_set_mv(t, vin, vout, cmp, vctl)
+    with pytest.raises(MeasureError, match="clamped"):
+        measure.offset_reset_mv(t, vin, vout, gate, vctl)
 
 
 def test_offset_fails_when_comparator_never_sets():
-    t, vin, vout, cmp, vctl, ofs = offset_run(5e-3, -3e-3)
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, 50e-3)
     cmp = np.where(t < 20 * NS, cmp, 0.0)
     with pytest.raises(MeasureError, match="never crosses"):
-        measure.offset_mv(t, vin, vout, cmp, vctl, ofs)
+        measure.offset_set_mv(t, vin, vout, cmp, vctl)
 
 
-def test_offset_fails_when_comparator_never_resets():
-    t, vin, vout, cmp, vctl, ofs = offset_run(5e-3, -3e-3)
-    cmp = np.where(t > 2 * US, 1.0, cmp)
-    with pytest.raises(MeasureError, match="never crosses"):
-        measure.offset_mv(t, vin, vout, cmp, vctl, ofs)
-
-
-def test_offset_fails_when_ofs_stays_low():
-    t, vin, vout, cmp, vctl, _ = offset_run(5e-3, -3e-3)
-    with pytest.raises(MeasureError, match="OFS"):
-        measure.offset_mv(t, vin, vout, cmp, vctl, np.zeros_like(t))
+def test_offset_fails_when_gate_never_rises():
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, 50e-3)
+    with pytest.raises(MeasureError, match="GATE never rises"):
+        measure.offset_reset_mv(t, vin, vout, np.zeros_like(t), vctl)
 
 
 @pytest.mark.parametrize("values, expected", [([5.0, -7.0], -7.0), ([-7.0, 5.0], -7.0),
@@ -599,7 +600,7 @@ def test_largest_keeps_the_sign(values, expected):
 # bias start-up
 
 def test_bias_start_time_and_current():
-    t_start, iref = measure.bias_start(*bias_run(1 * US), 1 * US)
+    t_start, iref, ready = measure.bias_start(*bias_run(1 * US), 1 * US)
     assert t_start == pytest.approx(0.5 + 0.2 * math.log(10), rel=1e-3)
     assert iref == pytest.approx(5.0, rel=1e-4)
 
@@ -608,8 +609,9 @@ def test_bias_already_settled_at_ramp_end_reads_zero():
     t = uneven_time(110 * US, 40001)
     vctl = np.minimum(t / (100 * US), 1.0)
     iref = 4e-6 * np.minimum(t / (50 * US), 1.0)
-    t_start, iref_ua = measure.bias_start(t, vctl, iref, vctl, 100 * US)
+    t_start, iref_ua, ready = measure.bias_start(t, vctl, iref, vctl, 100 * US)
     assert t_start == 0.0
+    assert ready == pytest.approx(1.0)
     assert iref_ua == pytest.approx(4.0, rel=1e-6)
 
 
@@ -617,7 +619,7 @@ def test_bias_settling_from_above():
     t = uneven_time(11 * US, 40001)
     vctl = np.minimum(t / US, 1.0)
     iref = np.where(t > US, 5e-6 * (1 + 3 * np.exp(-(t - US) / (0.3 * US))), 0.0)
-    t_start, _ = measure.bias_start(t, vctl, iref, vctl, 1 * US)
+    t_start, _, _ = measure.bias_start(t, vctl, iref, vctl, 1 * US)
     assert t_start == pytest.approx(0.3 * math.log(30), rel=1e-3)
 
 
@@ -625,23 +627,33 @@ def test_bias_takes_the_last_entry_into_the_band():
     t, vctl, iref, ready = bias_run(1 * US, delay=0.0, tau=0.05 * US)
     dip = (t > 3 * US) & (t < 3.2 * US)
     iref = np.where(dip, 3e-6, iref)
-    t_start, _ = measure.bias_start(t, vctl, iref, ready, 1 * US)
+    t_start, _, _ = measure.bias_start(t, vctl, iref, ready, 1 * US)
     assert t_start == pytest.approx(2.2, abs=1e-3)
 
 
-def test_bias_reference_that_never_starts_fails():
-    # leakage alone sits within 10% of itself from the start
+def test_bias_reference_that_never_starts_reads_the_whole_run():
+    # leakage alone sits within 10% of itself from the start, and must not read as settled
     t, vctl, iref, ready = bias_run(1 * US, leak=1e-9, final=0.0)
-    with pytest.raises(MeasureError, match="outside"):
-        measure.bias_start(t, vctl, iref, vctl, 1 * US)
+    t_start, iref_ua, ready_v = measure.bias_start(t, vctl, iref, 0 * ready, 1 * US)
+    assert t_start == pytest.approx(10.0)
+    assert iref_ua == pytest.approx(1e-3, rel=1e-6)
+    assert ready_v == 0.0
 
 
-def test_bias_fails_on_high_current_or_low_ready():
-    with pytest.raises(MeasureError, match="outside"):
-        measure.bias_start(*bias_run(1 * US, final=12e-6), 1 * US)
+def test_bias_high_current_and_low_ready_are_reported():
+    t_start, iref_ua, _ = measure.bias_start(*bias_run(1 * US, final=12e-6), 1 * US)
+    assert t_start == pytest.approx(10.0)
+    assert iref_ua == pytest.approx(12.0, rel=1e-4)
     t, vctl, iref, ready = bias_run(1 * US)
-    with pytest.raises(MeasureError, match="READY"):
-        measure.bias_start(t, vctl, iref, 0.4 * vctl, 1 * US)
+    _, _, ready_v = measure.bias_start(t, vctl, iref, 0.4 * vctl, 1 * US)
+    assert ready_v == pytest.approx(0.4)
+
+
+def test_bias_still_outside_its_band_at_the_end_reads_the_whole_run():
+    t, vctl, iref, ready = bias_run(1 * US)
+    iref = np.where(t > 10.9 * US, 2.5e-6, iref)
+    t_start, _, _ = measure.bias_start(t, vctl, iref, ready, 1 * US)
+    assert t_start == pytest.approx(10.0)
 
 
 def test_bias_fails_when_run_ends_at_the_ramp():

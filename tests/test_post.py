@@ -107,6 +107,39 @@ def test_rect_reads_the_direction_from_the_voltage(tmp_path, capsys):
     assert values["lead_ns"] == pytest.approx(-1.0, abs=0.05)
 
 
+FINGERS = ("x0", "x5", "x12")
+
+
+def split_into_fingers(vectors):
+    """The switch as an extraction gives it: three renumbered devices, one drawn the other way round."""
+    for side in ("xada", "xadb"):
+        whole = vectors.pop(PROBE.format(side))
+        for index, finger in enumerate(FINGERS):
+            sign = -1 if index == 1 else 1
+            vectors[f"i(@m.xdut.{side}.{finger}.msky130_fd_pr__pfet_01v8_lvt[id])"] = sign * whole / 3
+
+
+def test_rect_sums_the_switch_fingers_of_an_extraction(tmp_path, capsys):
+    rect = RectRun(late=0.5e-9)
+    (tmp_path / "whole").mkdir()
+    (tmp_path / "fingers").mkdir()
+    rect.write(tmp_path / "whole")
+    rect.write(tmp_path / "fingers", change=split_into_fingers, case="rect_extracted")
+    code, out, err = run("rect", tmp_path / "whole", capsys)
+    assert code == 0, err
+    whole = figures(out)
+    code, out, err = run("rect", tmp_path / "fingers", capsys)
+    assert code == 0, err
+    fingers = figures(out)
+    for name in RECT_FIGURES:
+        assert fingers[name] == pytest.approx(whole[name], rel=1e-9, abs=1e-9), name
+
+
+def test_rect_fails_without_a_switch_device(tmp_path, capsys, rect_run):
+    rect_run.write(tmp_path, case="rect_noswitch")
+    assert failed(*run("rect", tmp_path, capsys), "no switch device between acp and vout")
+
+
 @pytest.mark.parametrize("late_a, late_b", [(0.3e-9, 1e-9), (1e-9, 0.3e-9)])
 def test_rect_lead_is_the_later_switch(tmp_path, capsys, late_a, late_b):
     RectRun(late=late_a, late_b=late_b).write(tmp_path)
@@ -189,52 +222,81 @@ OFFSET_NAMES = ["time", "v(in)", "v(vout)", "v(vctl)", "v(cmp)", "v(ofs)", "v(ga
 
 
 def write_offset(folder, level, run_columns):
-    t, vin, vout, cmp, vctl, ofs = run_columns
-    write_wrdata(folder / f"offset_{level}.dat", OFFSET_NAMES, [t, vin, vout, vctl, cmp, ofs, vctl - cmp])
+    t, vin, vout, cmp, vctl, ofs, gate = run_columns
+    write_wrdata(folder / f"offset_{level}.dat", OFFSET_NAMES, [t, vin, vout, vctl, cmp, ofs, gate])
 
 
 @pytest.mark.parametrize("first, second", [("1v0", "1v6"), ("1v6", "1v0")])
 def test_offset_figures(tmp_path, capsys, first, second):
-    write_offset(tmp_path, first, offset_run(5e-3, -3e-3))
-    write_offset(tmp_path, second, offset_run(-7e-3, 2e-3, vout=1.6))
+    write_offset(tmp_path, first, offset_run(5e-3, 50e-3))
+    write_offset(tmp_path, second, offset_run(-7e-3, 35e-3, vout=1.6))
     code, out, err = run("offset", tmp_path, capsys)
     assert code == 0, err
     values = figures(out)
     assert list(values) == ["offset_mv", "offset_reset_mv", "vc_mv"]
     assert values["offset_mv"] == pytest.approx(-6.95, abs=2e-3)
-    assert values["offset_reset_mv"] == pytest.approx(-3.05, abs=2e-3)
-    assert values["vc_mv"] == pytest.approx(1.95 + 6.95, abs=2e-3)
+    assert values["offset_reset_mv"] == pytest.approx(50.15, abs=2e-3)
+    assert values["vc_mv"] == pytest.approx(50.15 - 5.05, abs=2e-3)
+
+
+def test_offset_30_mv_fault_reads_30_mv(tmp_path, capsys):
+    write_offset(tmp_path, "1v0", offset_run(30e-3, 80e-3))
+    write_offset(tmp_path, "1v6", offset_run(29e-3, 70e-3, vout=1.6))
+    code, out, err = run("offset", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["offset_mv"] == pytest.approx(30.05, abs=2e-3)
+
+
+def test_offset_set_figure_survives_a_failed_reset(tmp_path, capsys):
+    write_offset(tmp_path, "1v0", offset_run(5e-3, None))
+    write_offset(tmp_path, "1v6", offset_run(4e-3, 40e-3, vout=1.6))
+    code, out, err = run("offset", tmp_path, capsys)
+    assert code == 0
+    assert list(figures(out)) == ["offset_mv"]
+    assert figures(out)["offset_mv"] == pytest.approx(5.05, abs=2e-3)
+    assert "offset_reset_mv" in err and "step of IN" in err
+
+
+def test_offset_reset_survives_a_comparator_that_never_sets(tmp_path, capsys):
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, 50e-3)
+    write_offset(tmp_path, "1v0", (t, vin, vout, 0 * cmp, vctl, ofs, gate))
+    write_offset(tmp_path, "1v6", offset_run(5e-3, 50e-3, vout=1.6))
+    code, out, err = run("offset", tmp_path, capsys)
+    assert code == 0
+    assert list(figures(out)) == ["offset_reset_mv"]
+    assert "never crosses" in err
+
+
+def test_offset_partial_dip_of_out(tmp_path, capsys):
+    write_offset(tmp_path, "1v0", offset_run(5e-3, 50e-3, dip=0.2))
+    write_offset(tmp_path, "1v6", offset_run(5e-3, 45e-3, vout=1.6, dip=0.2))
+    code, out, err = run("offset", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["offset_reset_mv"] == pytest.approx(50.15, abs=2e-3)
 
 
 def test_offset_clamped_input_fails(tmp_path, capsys):
-    write_offset(tmp_path, "1v0", offset_run(5e-3, -3e-3))
-    write_offset(tmp_path, "1v6", offset_run(5e-3, -3e-3, vout=1.6, clamp=0.2e-3))
+    write_offset(tmp_path, "1v0", offset_run(5e-3, 50e-3))
+    write_offset(tmp_path, "1v6", offset_run(5e-3, 50e-3, vout=1.6, clamp=0.2e-3))
     assert failed(*run("offset", tmp_path, capsys), "clamped")
 
 
 def test_offset_missing_level_or_column(tmp_path, capsys):
-    write_offset(tmp_path, "1v0", offset_run(5e-3, -3e-3))
+    write_offset(tmp_path, "1v0", offset_run(5e-3, 50e-3))
     assert failed(*run("offset", tmp_path, capsys), "offset_1v6.dat")
-    t, vin, vout, cmp, vctl, ofs = offset_run(5e-3, -3e-3)
-    write_wrdata(tmp_path / "offset_1v6.dat", OFFSET_NAMES[:5], [t, vin, vout, vctl, cmp])
-    assert failed(*run("offset", tmp_path, capsys), "no vector ofs")
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, 50e-3)
+    write_wrdata(tmp_path / "offset_1v6.dat", OFFSET_NAMES[:6], [t, vin, vout, vctl, cmp, ofs])
+    assert failed(*run("offset", tmp_path, capsys), "no vector gate")
 
 
 def test_offset_garbled_line(tmp_path, capsys):
-    write_offset(tmp_path, "1v0", offset_run(5e-3, -3e-3))
-    write_offset(tmp_path, "1v6", offset_run(5e-3, -3e-3))
+    write_offset(tmp_path, "1v0", offset_run(5e-3, 50e-3))
+    write_offset(tmp_path, "1v6", offset_run(5e-3, 50e-3))
     path = tmp_path / "offset_1v6.dat"
     lines = path.read_text().splitlines()
     lines[300] = lines[300][:40]
     path.write_text("\n".join(lines) + "\n")
     assert failed(*run("offset", tmp_path, capsys), "fields")
-
-
-def test_offset_comparator_never_crosses(tmp_path, capsys):
-    t, vin, vout, cmp, vctl, ofs = offset_run(5e-3, -3e-3)
-    write_offset(tmp_path, "1v0", (t, vin, vout, 0 * cmp, vctl, ofs))
-    write_offset(tmp_path, "1v6", offset_run(5e-3, -3e-3))
-    assert failed(*run("offset", tmp_path, capsys), "never crosses")
 
 
 # bias_start
@@ -257,15 +319,22 @@ def test_bias_start_figures(tmp_path, capsys, slow):
     code, out, err = run("bias_start", tmp_path, capsys)
     assert code == 0, err
     values = figures(out)
-    assert list(values) == ["t_start_us", "iref_ua"]
+    assert list(values) == ["t_start_us", "iref_ua", "ready_v"]
     assert values["t_start_us"] == pytest.approx(0.5 + 0.2 * math.log(10), rel=2e-3)
     assert values["iref_ua"] == pytest.approx(6.5, rel=1e-4)
+    assert values["ready_v"] == pytest.approx(1.0)
 
 
-def test_bias_start_reference_never_starts(tmp_path, capsys):
+def test_bias_start_reference_never_starts_prints_failing_figures(tmp_path, capsys):
     write_bias(tmp_path, "1us", bias_run(1e-6))
-    write_bias(tmp_path, "100us", bias_run(100e-6, final=0.0, leak=2e-9))
-    assert failed(*run("bias_start", tmp_path, capsys), "outside 2 to 10 uA")
+    t, vctl, iref, ready = bias_run(100e-6, final=0.0, leak=2e-9)
+    write_bias(tmp_path, "100us", (t, vctl, iref, 0 * ready))
+    code, out, err = run("bias_start", tmp_path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert values["t_start_us"] == pytest.approx(10.0, rel=1e-3)
+    assert values["iref_ua"] == pytest.approx(2e-3, rel=1e-3)
+    assert values["ready_v"] == 0.0
 
 
 def test_bias_start_missing_file(tmp_path, capsys):

@@ -27,6 +27,9 @@ def deck(emf):
         if match and match.group(1) == "benches/emf.spice":
             lines.append(f".param emf={emf:.6f}")
             continue
+        if line.strip() == "* saves":
+            lines.append(".save v(acp) v(acn) v(vout)")
+            continue
         if match:
             line = f".include {os.path.join(ROOT, match.group(1))}"
         lines.append(line)

@@ -360,44 +360,54 @@ def crossing_reading(t, difference, output, half, begin, end, direction, rate, s
     return when, float(at(t, difference, when))
 
 
-def offset_mv(t, vin, vout, cmp, vctl, ofs, rate=1e5):
-    """Set and reset thresholds of the comparator, as IN - VOUT in mV.
+def offset_set_mv(t, vin, vout, cmp, vctl, rate=1e5):
+    """Set threshold of the comparator, as IN - VOUT in mV.
 
-    The set reading is the first upward crossing of the comparator output after IN
-    has first been at its low (which arms the latch); the reset reading is the first
-    downward crossing after OFS has gone high. The bench may re-arm and step IN in
-    between. rate is the bench's ramp rate in V/s, used to refuse a clamped input
-    (see crossing_reading). The bench drives IN through 1 Ohm so that this never happens.
+    The reading is the first upward crossing of the comparator output after IN has
+    first been at its low, which arms the latch. rate is the bench's ramp rate in
+    V/s, used to refuse a clamped input (see crossing_reading). The bench drives IN
+    through 1 Ohm so that this never happens.
     """
-    t, vin, vout, cmp, vctl, ofs = series(t, vin, vout, cmp, vctl, ofs)
-    difference = vin - vout
-    half = 0.5 * vctl
+    t, vin, vout, cmp, vctl = series(t, vin, vout, cmp, vctl)
     low = float(np.min(vin))
-    swing = float(np.max(vin)) - low
-    if swing <= 0:
+    if not float(np.max(vin)) > low:
         raise MeasureError("input never ramps up")
-    start = t[np.nonzero(vin <= low + 0.1 * swing)[0][0]]
+    start = t[np.nonzero(vin <= low + 0.1 * (float(np.max(vin)) - low))[0][0]]
+    _, value = crossing_reading(t, vin - vout, cmp, 0.5 * vctl, start, t[-1], +1, rate)
+    return 1e3 * value
 
-    set_time, set_value = crossing_reading(t, difference, cmp, half, start, t[-1], +1, rate)
-    return 1e3 * set_value, 1e3 * reset_reading(t, difference, cmp, half, ofs, set_time, rate)
 
+def offset_reset_mv(t, vin, vout, gate, vctl, rate=1e5, settle=20e-9, guard=2e-9):
+    """Reset threshold of the latch, as IN - VOUT in mV where GATE rises through VCTL/2.
 
-def reset_reading(t, difference, cmp, half, ofs, after, rate, settle=20e-9):
-    """IN - VOUT at the first fall of the comparator output on a falling input with OFS high.
+    The falling ramp starts where IN is highest, and the first rise of GATE after
+    that is the reset. A rise on a step far faster than the ramp is the unconditional
+    reset as IN drops below VCTL/2, so the threshold was never met on the ramp; a
+    rise on a stalled input is refused as a clamp. The comparator output cannot
+    mark the reset, because the reset is self-timed and that output may dip only
+    part of the way.
 
-    A fall while IN is still rising (the latch can set on the slow rising ramp, and
-    OFS then resets it at once) is passed over; a fall on a stalled input is refused
-    as a clamp by crossing_reading.
+    The reading is taken guard before the crossing. As the gate starts to rise, the
+    switch current through the bench's 1 Ohm sources dies away, and IN - VOUT jumps
+    by a few mV.
     """
-    falls = crossings(t, cmp - half, 0.0, -1)
-    for when in falls[falls > after]:
-        if at(t, ofs, when) < at(t, half, when) or when - settle < t[0]:
-            continue
-        if at(t, difference, when) - at(t, difference, when - settle) > 0.5 * rate * settle:
-            continue
-        _, value = crossing_reading(t, difference, cmp, half, when, when, -1, rate, settle)
-        return value
-    raise MeasureError("comparator output never crosses half supply downward with OFS high on a falling input")
+    t, vin, vout, gate, vctl = series(t, vin, vout, gate, vctl)
+    difference = vin - vout
+    top = t[int(np.argmax(vin))]
+    rises = crossings(t, gate - 0.5 * vctl, 0.0, +1)
+    rises = rises[(rises > top) & (rises - guard - settle >= t[0])]
+    if len(rises) == 0:
+        raise MeasureError("GATE never rises through half supply after the falling ramp starts")
+    when = float(rises[0]) - guard
+    moved = float(at(t, difference, when) - at(t, difference, when - settle))
+    ramp = rate * settle
+    if moved < -3 * ramp:
+        raise MeasureError("GATE rises only on a step of IN, not on the falling input ramp")
+    if moved > -0.5 * ramp:
+        raise MeasureError(
+            f"IN - VOUT stalls before GATE rises (moved {1e3 * moved:.3f} mV in "
+            f"{1e9 * settle:.0f} ns): input clamped")
+    return 1e3 * float(at(t, difference, when))
 
 
 def largest(values):
@@ -411,22 +421,21 @@ def largest(values):
 # bias start-up
 
 def bias_start(t, vctl, iref, ready, ramp_end, tail=0.05, band=0.1, low=2e-6, high=10e-6):
-    """Settling time after the supply ramp (us) and final reference current (uA).
+    """Settling time after the supply ramp (us), final reference current (uA) and final READY (V).
 
-    The final current is the mean over the last tail of the run. It must lie within
-    low to high, so a reference that never started (leakage only) is refused rather
-    than read as settled at once.
+    The final current is the mean over the last tail of the run. A reference whose
+    final current lies outside low to high never started (or runs away), and its
+    settling time reads the whole run after the ramp, so that it fails as a figure
+    rather than passing as settled at once on its own leakage.
     """
     t, vctl, iref, ready = series(t, vctl, iref, ready)
     begin = t[-1] - tail * (t[-1] - t[0])
     if not ramp_end < begin:
         raise MeasureError(f"run ends too soon after the ramp end at {ramp_end * 1e6:.4g} us")
     final = mean(t, iref, begin, t[-1])
+    whole = 1e6 * (t[-1] - ramp_end)
     if not low <= final <= high:
-        raise MeasureError(
-            f"final reference current {final * 1e6:.4g} uA lies outside {low * 1e6:g} to {high * 1e6:g} uA")
-    if not ready[-1] > 0.5 * vctl[-1]:
-        raise MeasureError(f"READY is {ready[-1]:.4g} V at the end, below half of VCTL")
+        return whole, 1e6 * final, float(ready[-1])
 
     limit = band * abs(final)
     after = t > ramp_end
@@ -434,15 +443,15 @@ def bias_start(t, vctl, iref, ready, ramp_end, tail=0.05, band=0.1, low=2e-6, hi
     values = np.concatenate(([at(t, iref, ramp_end)], iref[after]))
     outside = np.nonzero(np.abs(values - final) > limit)[0]
     if len(outside) == 0:
-        return 0.0, 1e6 * final
+        return 0.0, 1e6 * final, float(ready[-1])
     last = outside[-1]
     if last == len(values) - 1:
-        raise MeasureError("reference current is outside its band at the end of the run")
+        return whole, 1e6 * final, float(ready[-1])
     edge = final + limit if values[last] > final else final - limit
     t0, t1 = times[last], times[last + 1]
     y0, y1 = values[last], values[last + 1]
     entered = t0 + (edge - y0) * (t1 - t0) / (y1 - y0)
-    return 1e6 * (entered - ramp_end), 1e6 * final
+    return 1e6 * (entered - ramp_end), 1e6 * final, float(ready[-1])
 
 
 def farthest(values, target):

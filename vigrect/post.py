@@ -7,10 +7,35 @@ import sys
 import numpy as np
 
 from vigrect import measure
-from vigrect.netlist import deck_mosfets
+from vigrect.netlist import NetlistError, deck_mosfets
 from vigrect.raw import read_raw, read_wrdata
 
-PROBE = "@m.xdut.{}.xsw.xm1.msky130_fd_pr__pfet_01v8_lvt[id]"
+SWITCH_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def probe(device):
+    """Channel current probe of a kit MOSFET, which is a subcircuit around one BSIM4 device."""
+    return f"@m.{device.name}.m{device.model}[id]"
+
+
+def switches(devices, side):
+    """Switch devices of one active diode: the pfets whose channel runs from its input to VOUT.
+
+    The extraction is flat and renumbered, and the switch may come out as one device a
+    finger, so the devices are found by their connections and never by name.
+    """
+    vin = {"xada": "acp", "xadb": "acn"}[side]
+    found = [device for device in devices
+             if device.model == SWITCH_MODEL and device.name.startswith(f"xdut.{side}.")
+             and {device.nodes[0], device.nodes[2]} == {vin, "vout"}]
+    if not found:
+        raise NetlistError(f"no switch device between {vin} and vout in xdut.{side}")
+    return found
+
+
+def channel_current(waves, devices, side, vin, vout):
+    """Summed channel current of one active diode's switch devices, from its input to VOUT."""
+    return sum(measure.directed_current(waves[probe(device)], vin, vout) for device in switches(devices, side))
 
 
 def rect(folder):
@@ -29,8 +54,9 @@ def rect(folder):
     input_power = measure.power(t, vdiff, waves["i(vacp)"], start, stop)
 
     # channel currents, directed by the voltage across each switch
-    current_a = measure.directed_current(waves[PROBE.format("xada")], acp, vout)
-    current_b = measure.directed_current(waves[PROBE.format("xadb")], acn, vout)
+    devices = deck_mosfets(os.path.join(folder, "run.sp"), (folder, os.getcwd()))
+    current_a = channel_current(waves, devices, "xada", acp, vout)
+    current_b = channel_current(waves, devices, "xadb", acn, vout)
     forward_a, reverse_a = measure.charge(t, current_a, start, stop)
     forward_b, reverse_b = measure.charge(t, current_b, start, stop)
 
@@ -41,7 +67,6 @@ def rect(folder):
              + measure.switch_leads_ns(t, current_b, gate_b, vctl, start, stop))
 
     # device stress over the whole run
-    devices = deck_mosfets(os.path.join(folder, "run.sp"), (folder, os.getcwd()))
     terminals = [[waves.voltage(node) for node in device.nodes] for device in devices]
 
     return [
@@ -62,18 +87,21 @@ def rect(folder):
 
 
 def offset(folder):
-    sets, resets, spans = [], [], []
+    levels = []
     for level in ("1v0", "1v6"):
         waves = read_wrdata(os.path.join(folder, f"offset_{level}.dat"))
-        columns = (waves[name] for name in ("time", "in", "vout", "cmp", "vctl", "ofs"))
-        set_mv, reset_mv = measure.offset_mv(*columns)
-        sets.append(set_mv)
-        resets.append(reset_mv)
-        spans.append(reset_mv - set_mv)
+        levels.append({name: waves[name] for name in ("time", "in", "vout", "vctl", "cmp", "gate")})
+
+    def sets():
+        return [measure.offset_set_mv(w["time"], w["in"], w["vout"], w["cmp"], w["vctl"]) for w in levels]
+
+    def resets():
+        return [measure.offset_reset_mv(w["time"], w["in"], w["vout"], w["gate"], w["vctl"]) for w in levels]
+
     return [
-        ("offset_mv", measure.largest(sets)),
-        ("offset_reset_mv", measure.largest(resets)),
-        ("vc_mv", measure.largest(spans)),
+        ("offset_mv", lambda: measure.largest(sets())),
+        ("offset_reset_mv", lambda: measure.largest(resets())),
+        ("vc_mv", lambda: measure.largest(reset - set_ for set_, reset in zip(sets(), resets()))),
     ]
 
 
@@ -81,20 +109,23 @@ RAMPS = {"1us": 1e-6, "100us": 100e-6}
 
 
 def bias_start(folder):
-    starts, currents = [], []
+    readings = []
     for label, ramp_end in RAMPS.items():
         waves = read_wrdata(os.path.join(folder, f"bias_start_{label}.dat"))
         columns = (waves[name] for name in ("time", "vctl", "i(viref)", "ready"))
-        t_start, iref = measure.bias_start(*columns, ramp_end)
-        starts.append(t_start)
-        currents.append(iref)
+        readings.append(measure.bias_start(*columns, ramp_end))
+    starts, currents, readies = zip(*readings)
     return [
-        ("t_start_us", max(starts)),
-        ("iref_ua", measure.farthest(currents, 5.0)),
+        ("t_start_us", lambda: max(starts)),
+        ("iref_ua", lambda: measure.farthest(currents, 5.0)),
+        ("ready_v", lambda: min(readies)),
     ]
 
 
 BENCHES = {"rect": rect, "offset": offset, "bias_start": bias_start}
+
+# rect's figures share one steady-state window, so a failed one voids them all
+WHOLE = ("rect",)
 
 
 def number(value):
@@ -113,22 +144,40 @@ def main(argv):
         sys.stderr.write(f"{bench}: no run folder (SIGNOFF_DIR is not set)\n")
         return 1
 
-    # Every figure is taken before any is printed, so a failed run prints none.
+    # Missing or garbled files print nothing. A circuit that misbehaves still prints
+    # each figure that can be read, so that its rows fail rather than crash.
     try:
         figures = BENCHES[bench](folder)
-        for name, value in figures:
+        if bench in WHOLE:
+            figures = [(name, lambda value=value: value) for name, value in figures]
+    except Exception as error:
+        sys.stderr.write(f"{bench}: {reason(error)}\n")
+        return 1
+    printed, failures = [], []
+    for name, figure in figures:
+        try:
+            value = figure()
             if not math.isfinite(value):
                 raise measure.MeasureError(f"{name} is {value}")
-    except Exception as error:
-        # A fault in the code fails the bench the same way, named by its type.
-        reason = " ".join(str(error).split()) or type(error).__name__
-        if not isinstance(error, (ValueError, OSError, KeyError)):
-            reason = f"{type(error).__name__}: {reason}"
-        sys.stderr.write(f"{bench}: {reason}\n")
+            printed.append((name, value))
+        except Exception as error:
+            failures.append(f"{bench}: {name}: {reason(error)}")
+    if failures and (bench in WHOLE or not printed):
+        sys.stderr.write(failures[0] + "\n")
         return 1
-    for name, value in figures:
+    for line in failures:
+        sys.stderr.write(line + "\n")
+    for name, value in printed:
         print(f"{name} = {number(value)}")
     return 0
+
+
+def reason(error):
+    """One line for an exception; a fault in the code is named by its type."""
+    text = " ".join(str(error).split()) or type(error).__name__
+    if not isinstance(error, (ValueError, OSError, KeyError)):
+        text = f"{type(error).__name__}: {text}"
+    return text
 
 
 if __name__ == "__main__":

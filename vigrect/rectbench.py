@@ -1,0 +1,99 @@
+"""Run the rect bench on the netlist that signoff hands over, with probes found in that netlist."""
+
+import os
+import re
+import subprocess
+import sys
+
+from vigrect import post
+from vigrect.netlist import NetlistError, mosfets, parse, read_lines
+from vigrect.post import probe, switches
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+TEMPLATE = os.path.join(ROOT, "benches", "rect.sp")
+SAVES = "* saves"
+TRAN = "tran 0.1n 5u "
+NETS = ["v(acp)", "v(acn)", "v(vout)", "v(vctl)", "v(xdut.xada.gate)", "v(xdut.xadb.gate)",
+        "i(vacp)", "i(vload)", "i(vctlj)"]
+
+
+def subcircuits(path):
+    _, defined, _ = parse(read_lines(path, skip_title=False))
+    return set(defined)
+
+
+def deck(header, netlist):
+    """The bench deck with the run's models and cells, leaving out the circuit files that it already has."""
+    defined = subcircuits(netlist)
+    lines = ["Vigrect whole rectifier, EMF stepped on from zero output", f".include {header}",
+             f".include {netlist}"]
+    for line in open(TEMPLATE).read().splitlines()[1:]:
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if match:
+            path = os.path.join(ROOT, match.group(1))
+            if match.group(1).startswith("circuit/") and subcircuits(path) <= defined:
+                continue
+            line = f".include {path}"
+        if line.strip() == SAVES:
+            lines.append(SAVES)
+            lines.append("{saves}")
+            continue
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "{saves}" not in text:
+        raise NetlistError(f"{TEMPLATE} has no '{SAVES}' line")
+    return text
+
+
+def save_lines(text, folder):
+    """Every kit MOSFET's terminals, the switch probes and the bench's own nets."""
+    path = os.path.join(folder, "circuit.sp")
+    with open(path, "w") as stream:
+        stream.write(text.replace("{saves}", ""))
+    devices = mosfets(read_lines(path, (ROOT,)))
+    names = list(NETS)
+    for side in ("xada", "xadb"):
+        names += [probe(device) for device in switches(devices, side)]
+    nodes = sorted({node for device in devices for node in device.nodes if node != "0"})
+    names += [f"v({node})" for node in nodes if f"v({node})" not in names]
+    return "\n".join(f".save {name}" for name in names)
+
+
+def stop_time(vpk):
+    """Transient length: the lowest peak starts slowest, so it gets 8 us where 5 us serve the rest."""
+    return "8u" if vpk < 1.1 else "5u"
+
+
+def bench_text(folder, header, netlist, vpk):
+    """The whole deck for one run, with its transient length and saves filled in."""
+    text = deck(header, netlist)
+    if TRAN not in text:
+        raise NetlistError(f"{TEMPLATE} has no '{TRAN}' line")
+    text = text.replace(TRAN, f"tran 0.1n {stop_time(vpk)} ")
+    return text.replace("{saves}", save_lines(text, folder))
+
+
+def run(folder, header, netlist, vpk):
+    with open(os.path.join(folder, "run.sp"), "w") as stream:
+        stream.write(bench_text(folder, header, netlist, vpk))
+    raw = os.path.join(folder, "rect.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not os.path.exists(raw):
+        raise RuntimeError(f"ngspice failed in {folder} (exit {done.returncode}), see run.log")
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VPK"]))
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        sys.stderr.write(f"rect: {error}\n")
+        return 1
+    return post.main(["post", "rect", folder])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
