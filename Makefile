@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables emf sim layout test signoff pending clean
+.PHONY: all setup tables emf sim layout mismatch crossings test signoff pending clean
 
 all: tables
 
@@ -25,6 +25,33 @@ layout:
 # the main job: the rectifier at tt and 1.5 V peak
 sim:
 	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.5
+
+# outside CI: the whole rectifier with 20 fixed-seed mismatch samples at tt and ss_cold, 1.2 V peak
+# (about 100 CPU-minutes)
+mismatch:
+	rm -rf build/mismatch
+	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.2 --samples 20 --out build/mismatch/tt
+	$(SIGNOFF) sim signoff/vigrect.toml rect --corner ss_cold --at vpk=1.2 --samples 20 --out build/mismatch/ss_cold
+	$(PYTHON) tools/runtable.py build/mismatch/tt build/mismatch/ss_cold --bench rect --summary \
+		--figures reverse_pct,lead_ns,vce_pct,pce_pct,pulses_per_half_cycle --out doc/mismatch.rst \
+		--title "Whole-rectifier mismatch" \
+		--intro "The rect bench on the schematic, 20 fixed-seed mismatch samples at tt and at ss_cold, 1.2 V peak (make mismatch)."
+
+# outside CI: each block's shortest bench at the corner crossings (about 40 CPU-minutes)
+crossings:
+	rm -rf build/crossings
+	$(SIGNOFF) sim signoff/extra/crossings.toml rect --at vpk=1.2,1.8 --out build/crossings/rect
+	$(SIGNOFF) sim signoff/extra/crossings.toml offset bias_start --out build/crossings/blocks
+	$(PYTHON) tools/runtable.py build/crossings/rect --bench rect \
+		--figures vce_pct,pce_pct,reverse_pct,lead_ns,controller_uw,max_device_v,pulses_per_half_cycle \
+		--out doc/crossings_rect.rst --title "Corner crossings: whole rectifier" \
+		--intro "The rect bench on the schematic at the corner crossings of signoff/extra/crossings.toml (make crossings)."
+	$(PYTHON) tools/runtable.py build/crossings/blocks --bench offset --figures offset_mv,offset_reset_mv,vc_mv \
+		--out doc/crossings_offset.rst --title "Corner crossings: comparator offset" \
+		--intro "The offset bench on the schematic, no mismatch, at the corner crossings (make crossings)."
+	$(PYTHON) tools/runtable.py build/crossings/blocks --bench bias_start --figures t_start_us,iref_ua,ready_v \
+		--out doc/crossings_bias.rst --title "Corner crossings: bias reference start-up" \
+		--intro "The bias_start bench on the schematic at the corner crossings (make crossings)."
 
 test: tables
 	$(PYTHON) -m pytest -q tests

@@ -76,6 +76,10 @@ XNS1 ONB OUT ONB_S GND sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNS2 ONB_S ARM GND GND sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ONB_S floats while disarmed, and the falling OUT edge pulled it to -0.18 V, which put
+* 1.95 V across XNS1. The gate of this nfet accumulates below ground and holds the node up.
+XCNS GND ONB_S GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 12 um: lifts the 70 fF on ONB within 0.2 ns at 1.0 V
 XPRS ONB RB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -169,14 +173,4 @@ XMPG GATE UP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10
 XMSU GATE READYL INX GATE sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire loads: driver rails across the output devices (about 120 um of met1 each,
-* 0.1 fF/um), latch nets of 20 to 40 um
-CWDN DN 0 12f
-CWUP UP 0 12f
-CWONB ONB 0 4f
-CWRB RB 0 3f
-CWON ON 0 2f
-CWARM ARM 0 2f
-CWBLR BLR 0 2f
-CWIN INLO1 0 2f
 .ends compensation

@@ -1,5 +1,5 @@
 * nlower
-* nfet_01v8_lvt at L 0.15 um gives 12.2 Ohm um at VGS 1.2 V ss_cold (switch table).
+* nfet_01v8_lvt at L 0.15 um gives about 1.22 kOhm um at VGS 1.2 V ss_cold (switch table).
 .subckt nlower ACP ACN GND
 
 * 320 um each: 3.8 Ohm at ss_cold against the 4 Ohm budget; off leakage 0.4 uA at ff_hot

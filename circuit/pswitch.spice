@@ -1,6 +1,6 @@
 * pswitch
 * Sized from the switch table (tools/tables.py): at L 0.55 um a pfet_01v8_lvt gives
-* 207 Ohm um at VSG 1.0 V ss_cold and leaks 4.1 nA/um at VSD 1.65 V ff_hot.
+* about 20.7 kOhm um at VSG 1.0 V ss_cold and leaks 4.1 nA/um at VSD 1.65 V ff_hot.
 .subckt pswitch IN VOUT GATE WELL
 
 * 1000 um: 20.7 Ohm at ss_cold, 4.1 uA off leakage at ff_hot, about 4.4 pF of gate
@@ -9,9 +9,4 @@
 XM1 IN GATE VOUT WELL sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.55 nf=50
 + ad=145 as=145 pd=1014.5 ps=1014.5
 
-* wire load: gate strap of about 120 um on met1 both ends, 0.04 fF/um plus fringe
-CGATE GATE VOUT 10f
-* wire load: source and drain buses, 2 x 60 um of met2 at 0.05 fF/um to substrate
-CIN IN 0 6f
-CVOUT VOUT 0 6f
 .ends pswitch

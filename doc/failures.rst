@@ -169,3 +169,61 @@ EMF at 1.0 V peak
 
 No EMF gives a loaded peak of 1.0 V at tt: an EMF of 0.2899 V gives 0.80 V with the controller not running, and
 0.2905 V gives 1.033 V with it running. The controller needs about 0.72 V of VCTL.
+
+Reset threshold read on a partial dip of OUT
+--------------------------------------------
+
+The offset bench read the reset threshold where OUT fell through VCTL/2. The reset is self-timed, so OUT often
+dipped only part of the way and 3 of 20 mismatch samples gave no reading. The reset is now read where GATE rises
+through VCTL/2 on the slow falling ramp, which every sample reads. As the gate starts to rise, the dying switch
+current through the bench's 1 Ohm sources lifts IN - VOUT by 3 to 7 mV, so the reading is taken 2 ns before the
+crossing (0.2 mV of ramp).
+
+Switch-off lead over corners
+----------------------------
+
+The switch-off lead was -1.6 ns at ss_cold and 1.2 V peak and +2.4 ns at ff_hot and 1.8 V (rect, schematic,
+``signoff sim`` at each corner). Stage timing from the ss_cold run showed where the time goes: the comparator
+trips about 3.5 ns before GATE rises, when IN - VOUT has fallen to only 18 mV, and it spends 1.9 ns of that in
+its push-pull and output stages. The reset direction is slow because OA is pulled down by a few uA into about
+30 fF, 14 fF of which was the 8 um push-pull nfet. Recorded attempts, each run with ``signoff sim`` at the corners
+named (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Lead (ns): ss_cold 1.2 V, ss_cold 1.8 V, ff_hot 1.2 V, ff_hot 1.8 V, tt 1.5 V
+     - Outcome
+   * - 1
+     - push-pull nfet 8 um to 3 um
+     - -0.09, 1.03, 2.67, 3.87, 2.60
+     - every lead up by about 1.4 ns, spread unchanged; reverse charge at most 0.30%
+   * - 2
+     - as 1, offset sink 4.8 um behind a second OFS switch, return source 16 um
+     - -0.51, -1.39, 1.10, -2.98, 0.63
+     - the return at high VCTL overshoots: 5.7% reverse charge at ff_hot 1.8 V
+   * - 3
+     - as 2 with a 5.6 um sink and a 10 um return source
+     - -0.08, 2.51, 2.83, 4.58, 4.53
+     - the lead is not monotonic in amplitude (tt 4.53 ns at 1.5 V, 3.75 ns at 1.8 V)
+   * - 4
+     - as 1 with blanking resistor 14 to 11 um, a second OFS switch and a 6 um return source
+     - -1.00, 0.18, no value, no value, -4.15
+     - two gate pulses per half cycle at tt 1.5 V and 8.1% reverse charge (see the next entry)
+
+Attempt 1 is kept, because it moves the late corner (ss_cold) furthest from the 2% reverse-charge limit before
+the layout adds delay. The spread of about 4 ns over corners and amplitude stays, against the plan's window of
+0.3 to 1.5 ns: a compensating offset set by a mirrored current scales with n UT over the input pair's gm, which
+is smallest at ss_cold where the delay is longest. The lead window is listed as unmet with its best figures.
+
+Hold-down on the set stack
+--------------------------
+
+To stop the set stack's middle node (ONB_S) from swinging below ground, a small nfet gated by ARMB held it at
+ground while the latch was disarmed. That made the stack conduct on OUT alone, bypassing ARM, and the latch set a
+second time in the same half cycle (attempt 4 above, and a run of attempt 1 with the second OFS switch: two
+pulses per half cycle and 4.3% reverse charge at ff_hot 1.2 V). It was removed. An nfet gate capacitor from
+ONB_S to ground (XCNS), which accumulates below ground, now holds the node, and the largest device voltage at
+ss_cold and 1.8 V fell from 1.954 V to 1.896 V with the faster push-pull stage.

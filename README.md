@@ -86,7 +86,7 @@ rewrites `benches/emf.spice` (5 to 15 minutes on four cores).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace (`signoff help`). It runs the benches in
+The project needs `signoff`, its sign-off tool (`signoff help`). It runs the benches in
 `benches/` at the corners and rows locked in `signoff/vigrect.limits.toml`, plus the project's own rows in
 `signoff/vigrect.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or
