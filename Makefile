@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables emf sim layout mismatch crossings test signoff pending clean
+.PHONY: all setup tables emf sim layout plots delays mismatch crossings test signoff pending clean
 
 all: tables
 
@@ -15,12 +15,25 @@ setup:
 tables:
 	$(PYTHON) tools/tables.py --out build/tables --png doc/gmid.png
 
-# slow (5 to 15 minutes on 4 cores): run after any circuit change that moves the input peak
-emf:
+# slow (20 to 40 minutes on 4 cores): run after any circuit change that moves the input peak
+emf: layout
+	$(SIGNOFF) extract signoff/active_diode.toml active_diode
 	$(PYTHON) tools/emf.py --out build/emf --write benches/emf.spice
 
 layout:
 	$(PYTHON) layout/active_diode.py --out build/gds/active_diode.gds
+
+# the layout picture in doc/, from the built GDS
+plots: layout
+	$(PYTHON) tools/layoutplot.py build/gds/active_diode.gds --cell active_diode --out doc/layout.png
+
+# the delay budget in doc/, from rect runs on the drawn block at tt, VCTL about 0.8, 1.0 and 1.6 V
+delays: layout
+	rm -rf build/delays
+	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.0,1.2,1.8 --out build/delays
+	$(PYTHON) tools/delays.py build/delays/spec/rect/tt_vpk_1.0 build/delays/spec/rect/tt_vpk_1.2 \
+		build/delays/spec/rect/tt_vpk_1.8 --out doc/timing.rst \
+		--intro "Stage delays of active diode A in the rect bench on the extracted active diode at tt, 1.0, 1.2 and 1.8 V peak (make delays). The set path runs from IN crossing VOUT to GATE at VCTL/2, the reset path from OUT falling to GATE at VCTL/2."
 
 # the main job: the rectifier at tt and 1.5 V peak
 sim:
@@ -30,12 +43,12 @@ sim:
 # (about 100 CPU-minutes)
 mismatch:
 	rm -rf build/mismatch
-	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.2 --samples 20 --out build/mismatch/tt
-	$(SIGNOFF) sim signoff/vigrect.toml rect --corner ss_cold --at vpk=1.2 --samples 20 --out build/mismatch/ss_cold
+	$(SIGNOFF) sim signoff/vigrect.toml rect --schematic --corner tt --at vpk=1.2 --samples 20 --out build/mismatch/tt
+	$(SIGNOFF) sim signoff/vigrect.toml rect --schematic --corner ss_cold --at vpk=1.2 --samples 20 --out build/mismatch/ss_cold
 	$(PYTHON) tools/runtable.py build/mismatch/tt build/mismatch/ss_cold --bench rect --summary \
 		--figures reverse_pct,lead_ns,vce_pct,pce_pct,pulses_per_half_cycle --out doc/mismatch.rst \
 		--title "Whole-rectifier mismatch" \
-		--intro "The rect bench on the schematic, 20 fixed-seed mismatch samples at tt and at ss_cold, 1.2 V peak (make mismatch)."
+		--intro "The rect bench on the schematic (no wire loads, since the drawn block carries its own), 20 fixed-seed mismatch samples at tt and at ss_cold, 1.2 V peak (make mismatch)."
 
 # outside CI: each block's shortest bench at the corner crossings (about 40 CPU-minutes)
 crossings:
@@ -53,7 +66,7 @@ crossings:
 		--out doc/crossings_bias.rst --title "Corner crossings: bias reference start-up" \
 		--intro "The bias_start bench on the schematic at the corner crossings (make crossings)."
 
-test: tables
+test: tables layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -2,18 +2,16 @@
 .subckt compensation IN INX OUT OFS GATE VCTL READY GND
 
 * input level detector, INLO high while IN is below about VCTL/2
-* L 1 keeps the crossbar current low, since IN passes mid-rail slowly twice a cycle
-XNDET INLO1 IN GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+* L 0.5 keeps the crossbar current low, since IN passes mid-rail slowly twice a
+* cycle. With L 1 the pull-up lifted INLO to only 0.37 V at ss_cold and VCTL 0.66 V.
+XNDET INLO IN GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPDET INLO1 IN VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNINH INHI INLO1 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPINH INHI INLO1 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XPDET INLO IN VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5
++ ad=0.487 as=0.487 pd=3.94 ps=3.94
+* 1 um: at ss_cold and VCTL 0.6 V a 0.5 um device left INHI half way for a whole cycle
+XNINH INHI INLO GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNINL INLO INHI GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPINL INLO INHI VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XPINH INHI INLO VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * inverted READY and comparator output, minimum logic unless noted
@@ -88,12 +86,15 @@ XNKP ONB ON GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPKP ONB ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNON ON ONB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPON ON ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNON ON ONB GND GND sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPON ON ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * reset, RB = not (OFS and CMPB, or INLO, or READYB)
+* INLO comes straight from the first detector stage. Behind two more inverters the
+* unconditional reset did not arrive at VCTL 0.6 V at ss_cold on the extracted block,
+* the latch stayed on, and the output settled at 0.68 V instead of 1.07 V.
 * the OFS and CMPB stack is 2 um, it is on the switch-off path
 XNR1 RB OFS RB_S GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,18 +114,21 @@ XPR4 RB READYB RB_P2 VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * blanking, OFS = ON and ON delayed by an RC
-* 14 um of res_high_po (about 15 kOhm) on 100 fF of MIM gives tb of 2.4 ns at
-* VCTL 1.0 V and 1.7 ns at 1.6 V from set to OFS. OFS drops with ON at once.
+* 8 um of res_high_po (about 8.6 kOhm) on 100 fF of MIM. The drawn block's wiring
+* (15 fF on ON alone) stretched the 14 um version from 2.4 to 4.1 ns at tt and to
+* 6.8 ns at ss_cold, which let the ss_cold start-up stall with the switch-off late,
+* so the RC is shorter and ON, BLR's inverter and OFS are driven harder.
+* OFS drops with ON at once.
 XNBL1 BLA ON GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPBL1 BLA ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBL BLA BLR GND sky130_fd_pr__res_high_po w=0.35 l=14
+XRBL BLA BLR GND sky130_fd_pr__res_high_po w=0.35 l=8
 XCBL BLR GND sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XNBL2 DEL BLR GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPBL2 DEL BLR VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBL2 DEL BLR VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNOFNA OFSB ON OFN_M GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNOFNB OFN_M DEL GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
@@ -133,25 +137,26 @@ XPOFNA OFSB ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFNB OFSB DEL VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOFS OFS OFSB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPOFS OFS OFSB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XNOFS OFS OFSB GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOFS OFS OFSB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pull-down driver, switch-on
-* DN rises through one 36 um pfet; the 160 um nfet moves the 4.4 pF gate to
-* VCTL/2 in about 0.3 ns at 1.0 V. The latch is held reset while READY is low,
-* so ONB is high and DN low.
+* DN rises through one 36 um pfet; the 120 um nfet moves the 4.4 pF gate to
+* VCTL/2 in about 0.4 ns at 1.0 V. 160 um took 0.1 ns off the switch-on but cost
+* 30 uW of pre-driver charge at ff_hot and 1.8 V peak, about 1.1 points of PCE.
+* The latch is held reset while READY is low, so ONB is high and DN low.
 XNDN DN ONB GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPDN DN ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35
 + ad=10.4 as=10.4 pd=72.6 ps=72.6
-XMNG GATE DN GND GND sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16
-+ ad=23.2 as=26.1 pd=164.6 ps=185
+XMNG GATE DN GND GND sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12
++ ad=17.4 as=20.3 pd=123.5 ps=144
 * pull-up driver, switch-off
 * UP = not (ONB and READY): high turns the pull-up off while on and during start-up.
-* One NAND stage of 8 um drives the 220 fF of the 100 um pfet, which lifts the
-* gate to VCTL/2 in about 0.5 ns at 1.0 V. A larger pfet only adds pre-driver
+* One NAND stage of 8 um drives the 180 fF of the 80 um pfet, which lifts the
+* gate to VCTL/2 in about 0.6 ns at 1.0 V. A larger pfet only adds pre-driver
 * charge, since Vc absorbs the switch-off delay.
 XNUPA UP ONB UP_M GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -161,8 +166,8 @@ XPUPA UP ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPUPB UP READYL VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPG GATE UP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10
-+ ad=14.5 as=17.4 pd=103 ps=124
+XMPG GATE UP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8
++ ad=11.6 as=14.5 pd=82.4 ps=99.2
 
 * start-up device
 * While READY is low GATE follows INX, so the two switches form a cross-coupled

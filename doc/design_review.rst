@@ -91,3 +91,57 @@ the finding and what that run shows now. Figures come from the schematic at the 
      - The analog configuration of the drawn active diode also runs every rect row at its limits and corners,
        with the extracted diode in both positions and the other blocks as schematics.
      - Not built yet: the layout does not exist. Listed in signoff/pending.
+
+Second review: the drawn active diode, faults, model and CI time
+================================================================
+
+One more reviewer read the specification, the plan, the landed circuits and benches, and the plan of the next
+work, by reading only. The findings and their fixes are below. The model rows (the model and its runs) are not
+built yet, so finding 13 is covered only for the parts that exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result now
+   * - 11
+     - A comparator fault planted in the schematic after the block is drawn is never seen, because every bench
+       simulates the extraction of the unchanged layout.
+     - serious
+     - A fault in a drawn block patches the layout script too and rebuilds it (``make layout``), so the
+       extraction carries it and LVS still matches.
+     - FAULT_11
+   * - 12
+     - A fault that stops a bench is a crash, not a catch: a dead reference made the post script print nothing,
+       and a 30 mV offset fell outside the set ramp and took the set figure down with the failed reset reading.
+     - serious
+     - Misbehaving circuits print failing figures. bias_start prints t_start_us up to the end of the run,
+       iref_ua and ready_v, each with its own row. The offset bench prints each figure on its own, its set ramp
+       spans 60 mV either side of VOUT and its reset ramp starts 130 mV above VOUT.
+     - FAULT_12
+   * - 13
+     - Ten extracted rect runs, the model's comparisons and the mismatch runs come to about 400 CPU-minutes,
+       past CI's limit on a 2-core machine.
+     - serious
+     - A budget of about 150 CPU-minutes for the whole of .ci/run: the rect transient cut from 8 to 5 us (8 us
+       at 1.0 V peak only), the offset bench cut from 4.6 to 3.3 us.
+     - CI_13
+   * - 14
+     - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the
+       switch may come out as one device a finger.
+     - serious
+     - rect is a command bench (vigrect.rectbench) that reads the netlist it simulates, finds the switch devices
+       by their connection between IN and VOUT, sums their channel currents, saves every device terminal, and
+       fails when it finds no switch.
+     - RECT_14
+   * - 15
+     - A layout fault that cannot fail: a broken common centroid or an open strap moves no figure here, since the
+       kit's mismatch has no gradient and the extraction has no resistance.
+     - serious
+     - The layout fault is a slip that LVS compares: the right half of MA11 placed as one finger, so the drawn
+       device is 12 um against 16 um.
+     - LAYOUT_15

@@ -20,7 +20,7 @@ import kit  # noqa: E402
 
 # Channel rows, top to bottom. Nets in one row must not overlap in x (checked).
 TRACKS = [
-    ("IN", "INLO1", "SA_M", "ARB_M", "ARM_M2", "BLR", "OFSB", "RB_P1", "UP"),
+    ("IN", "SA_M", "ARB_M", "ARM_M2", "BLR", "OFSB", "RB_P1", "UP"),
     ("INHI", "ARM_M1", "DEL", "OFS", "OUT"),
     ("READY", "SETA", "ARMB", "BLA", "ONB"),
     ("ARM", "DN"),
@@ -233,14 +233,11 @@ def build(lib):
 
     # input level detector
     riser("IN")
-    pfet(("VCTL", "IN", "INLO1"), w=0.84, l=1)  # XPDET
-    nfet(("GND", "IN", "INLO1"), w=0.42, l=1)  # XNDET
+    pfet(("VCTL", "IN", "INLO"), w=1.68, l=0.5)  # XPDET
+    nfet(("GND", "IN", "INLO"), w=0.42, l=0.5)  # XNDET
     group()
-    pfet(("VCTL", "INLO1", "INHI"), w=1, l=0.35)  # XPINH
-    nfet(("GND", "INLO1", "INHI"), w=0.5, l=0.15)  # XNINH
-    group()
-    pfet(("VCTL", "INHI", "INLO"), w=1, l=0.35)  # XPINL
-    nfet(("GND", "INHI", "INLO"), w=0.5, l=0.15)  # XNINL
+    pfet(("VCTL", "INLO", "INHI"), w=1, l=0.35)  # XPINH
+    nfet(("GND", "INLO", "INHI"), w=1, l=0.15)  # XNINH
 
     # READY buffers
     group()
@@ -279,20 +276,20 @@ def build(lib):
     # blanking: OFS = ON and ON delayed by the RC
     pfet(("VCTL", "ON", "BLA"), w=1, l=0.35)  # XPBL1
     nfet(("GND", "ON", "BLA"), w=0.5, l=0.15)  # XNBL1
-    pfet(("VCTL", "BLR", "DEL"), w=1, l=0.35)  # XPBL2
+    pfet(("VCTL", "BLR", "DEL"), w=2, l=0.35)  # XPBL2
     nfet(("GND", "BLR", "DEL"), w=0.5, l=0.15)  # XNBL2
     pfet(("VCTL", "ON", "OFSB"), w=1, l=0.35)  # XPOFNA
     pfet(("VCTL", "DEL", "OFSB"), w=1, l=0.35)  # XPOFNB
     nfet(("OFN_M", "ON", "OFSB"), w=0.5, l=0.15)  # XNOFNA
     nfet(("GND", "DEL", "OFN_M"), w=0.5, l=0.15)  # XNOFNB
     group()
-    pfet(("VCTL", "OFSB", "OFS"), w=1, l=0.35)  # XPOFS
-    nfet(("GND", "OFSB", "OFS"), w=0.5, l=0.15)  # XNOFS
+    pfet(("VCTL", "OFSB", "OFS"), w=2, l=0.35)  # XPOFS
+    nfet(("GND", "OFSB", "OFS"), w=1, l=0.15)  # XNOFS
 
     # ON inverter and latch keeper, kept beside their blanking and arming loads
     group()
-    pfet(("VCTL", "ONB", "ON"), w=1, l=0.35)  # XPON
-    nfet(("GND", "ONB", "ON"), w=0.5, l=0.15)  # XNON
+    pfet(("VCTL", "ONB", "ON"), w=3, l=0.35)  # XPON
+    nfet(("GND", "ONB", "ON"), w=1.5, l=0.15)  # XNON
     pfet(("VCTL", "ON", "ONB"), w=0.42, l=1)  # XPKP
     nfet(("GND", "ON", "ONB"), w=0.42, l=1)  # XNKP
     group()
@@ -332,8 +329,8 @@ def build(lib):
 
     # output devices
     group()
-    pfet(("VCTL", "UP", "GATE"), w=100, l=0.35, nf=10)  # XMPG
-    nfet(("GND", "DN", "GATE"), w=160, l=0.15, nf=16)  # XMNG
+    pfet(("VCTL", "UP", "GATE"), w=80, l=0.35, nf=8)  # XMPG
+    nfet(("GND", "DN", "GATE"), w=120, l=0.15, nf=12)  # XMNG
 
     # start-up device, in its own n-well at GATE
     prow.cursor = max(prow.right(), nrow.right()) + 2 * RING_REACH + WELL_SPACE + AREA_MARGIN
@@ -387,7 +384,7 @@ def build(lib):
 
     # blanking RC: resistor upright in the break, MIM over the nfets to its right
     resistor_x = kit.snap(gap + RESISTOR_GAP / 2 - 0.175)
-    bottom_head, top_head = kit.res_high_po(cell, resistor_x, n_base - 0.5, 0.35, 14.0)  # XRBL
+    bottom_head, top_head = kit.res_high_po(cell, resistor_x, n_base - 0.5, 0.35, 8.0)  # XRBL
     kit.via_stack(cell, bottom_head, "met1", "met2")
     for head, net in ((bottom_head, "BLA"), (top_head, "BLR")):
         centre = kit.snap((head[0] + head[2]) / 2), kit.snap((head[1] + head[3]) / 2)

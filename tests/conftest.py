@@ -66,13 +66,13 @@ def uneven_time(stop, points, seed=1):
 
 # comparator and bias benches
 
-OFFSET_TIMES = [0, 1.5e-6, 1.52e-6, 2.72e-6, 2.74e-6, 2.84e-6, 2.86e-6, 2.9e-6, 4.5e-6, 4.52e-6, 4.6e-6]
+OFFSET_TIMES = [0, 0.6e-6, 0.62e-6, 1.82e-6, 1.84e-6, 1.94e-6, 1.96e-6, 2e-6, 3.2e-6, 3.22e-6, 3.3e-6]
 
 
 def offset_stimulus(level):
     """The offset bench's IN at VOUT = level: arm, slow rise, arm, step, slow fall, arm."""
-    values = [-0.1, -0.1, level - 0.06, level + 0.06, -0.1, -0.1, level + 0.14, level + 0.14,
-              level - 0.02, -0.1, -0.1]
+    values = [-0.1, -0.1, level - 0.06, level + 0.06, -0.1, -0.1, level + 0.13, level + 0.13,
+              level + 0.01, -0.1, -0.1]
     return OFFSET_TIMES, values
 
 
@@ -90,20 +90,20 @@ def offset_run(set_at, reset_at, vout=1.0, clamp=None, dip=1.0, step=0.5e-9):
     dips at the reset by dip of the supply for 3 ns. Every edge takes 1 ns.
     With clamp, IN sticks at VOUT + clamp wherever the source is above that.
     """
-    t = np.arange(0.0, 4.6e-6, step)
+    t = np.arange(0.0, 3.3e-6, step)
     vin = np.interp(t, *offset_stimulus(vout))
     if clamp is not None:
-        vin = np.where((t > 1.52e-6) & (vin > vout + clamp) & (t < 4.52e-6), vout + clamp, vin)
-    set_time = 1.52e-6 + (set_at + 0.06) / RAMP
+        vin = np.where((t > 0.62e-6) & (vin > vout + clamp) & (t < 3.22e-6), vout + clamp, vin)
+    set_time = 0.62e-6 + (set_at + 0.06) / RAMP
     blank = 2.4e-9
-    step_time = 2.86e-6
+    step_time = 1.96e-6
     if reset_at is None:
-        reset_time = 4.52e-6
+        reset_time = 3.22e-6
     else:
-        reset_time = 2.9e-6 + (0.14 - reset_at) / RAMP
+        reset_time = 2e-6 + (0.13 - reset_at) / RAMP
 
-    fall_time = min(2.9e-6 + (0.14 - set_at) / RAMP, 4.52e-6)
-    cmp = (edge(t, set_time) - edge(t, 2.74e-6) + edge(t, step_time)
+    fall_time = min(2e-6 + (0.13 - set_at) / RAMP, 3.22e-6)
+    cmp = (edge(t, set_time) - edge(t, 1.84e-6) + edge(t, step_time)
            - dip * (edge(t, reset_time) - edge(t, reset_time + 3e-9)) - edge(t, fall_time))
     cmp = np.where(t < 20e-9, 1.0, cmp)
     low = (edge(t, set_time) - edge(t, set_time + blank)

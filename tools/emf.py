@@ -18,14 +18,26 @@ PEAKS = [1.0, 1.2, 1.5, 1.8]
 START_GAIN = {1.0: 3.45, 1.2: 3.236, 1.5: 3.078, 1.8: 2.995}
 
 
+# drawn: simulated as the extraction that `signoff extract` writes
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "active_diode.spice")
+DRAWN = ("circuit/pswitch.spice", "circuit/comparator.spice", "circuit/compensation.spice",
+         "circuit/active_diode.spice")
+
+
 def deck(emf):
-    """The rect bench with its includes made absolute and the EMF fixed."""
+    """The rect bench with its includes made absolute, the drawn block extracted and the EMF fixed."""
+    if not os.path.isfile(EXTRACTED):
+        raise RuntimeError(f"{EXTRACTED} is missing: run signoff extract signoff/active_diode.toml active_diode")
     text = open(os.path.join(ROOT, "benches", "rect.sp")).read()
     lines = []
     for line in text.splitlines():
         match = re.match(r"\.include\s+(\S+)", line, re.I)
         if match and match.group(1) == "benches/emf.spice":
             lines.append(f".param emf={emf:.6f}")
+            continue
+        if match and match.group(1) in DRAWN:
+            if match.group(1) == DRAWN[-1]:
+                lines.append(f".include {EXTRACTED}")
             continue
         if line.strip() == "* saves":
             lines.append(".save v(acp) v(acn) v(vout)")
@@ -54,14 +66,14 @@ def loaded_peak(folder, emf):
     return measure.input_peak(t, waves["acp"] - waves["acn"], start, stop)
 
 
-def search(vpk, out, tolerance, rounds):
+def search(vpk, out, tolerance, rounds, start=None):
     """Proportional steps, falling back to bisection once the target is bracketed.
 
     Near the controller's minimum supply the peak jumps as the active diodes take over, so a plain
     proportional step can go back and forth across the jump.
     """
     low, high = None, None
-    emf = vpk / START_GAIN[vpk]
+    emf = start or vpk / START_GAIN[vpk]
     for step in range(rounds):
         folder = os.path.join(out, f"vpk{vpk}", f"round{step}")
         got = loaded_peak(folder, emf)
@@ -116,10 +128,12 @@ def main():
     parser.add_argument("--peaks", type=float, nargs="*", default=PEAKS,
                         help="search only these; the others keep their lines in the file being written")
     args = parser.parse_args()
-    found = previous(args.write) if set(args.peaks) != set(PEAKS) else {}
+    # each search starts from the EMF that the file gives now
+    before = previous(args.write)
+    found = dict(before) if set(args.peaks) != set(PEAKS) else {}
     with ThreadPoolExecutor(len(args.peaks)) as pool:
-        results = pool.map(lambda v: (v, search(v, os.path.abspath(args.out), args.tolerance, args.rounds)),
-                           args.peaks)
+        results = pool.map(lambda v: (v, search(v, os.path.abspath(args.out), args.tolerance, args.rounds,
+                                                before.get(v, (None,))[0])), args.peaks)
         found.update(dict(results))
     write(found, args.write)
 
