@@ -227,3 +227,37 @@ second time in the same half cycle (attempt 4 above, and a run of attempt 1 with
 pulses per half cycle and 4.3% reverse charge at ff_hot 1.2 V). It was removed. An nfet gate capacitor from
 ONB_S to ground (XCNS), which accumulates below ground, now holds the node, and the largest device voltage at
 ss_cold and 1.8 V fell from 1.954 V to 1.896 V with the faster push-pull stage.
+
+Start-up stall at ss_cold on the drawn block
+--------------------------------------------
+
+With the extracted active diode in the rect bench, the output at ss_cold and 1.2 V peak rose to 0.88 V after
+READY and then fell back to 0.68 V, where it stayed. The blanking time had grown from 4.1 to about 6.8 ns with
+the wiring, so the switch-off came later every cycle. The reverse current pulled the output down, which slowed
+the controller further. At VCTL 0.66 V the input level detector's L 1 pull-up lifted INLO to only 0.37 V, so the
+unconditional reset never came either, and the latch stayed on. Three changes mended it: the reset now takes INLO
+from the first detector stage (its two following inverters are gone) with that stage at L 0.5 um, the blanking
+resistor is 8 um instead of 14 um, and the ON, BLR and OFS stages are two to three times wider. The same run then
+settles at 1.05 V (rect, extracted, ``signoff sim`` at ss_cold).
+
+PCE at ff_hot on the drawn block
+--------------------------------
+
+The extraction took PCE at ff_hot and 1.8 V peak from 75.8% to 74.5%, below the 75% limit, with 651 uW in the
+controller. Schematic trials at that corner (no wire loads) gave: switch 900 um +0.6 points, switch 800 um +1.0
+points but 1.958 V on a device, a smaller offset-return source and a longer push-pull pfet +0.2 points, and gate
+drivers of 120 um (pull-down) and 80 um (pull-up) instead of 160 um and 100 um +1.1 points. The smaller drivers
+are kept. The extracted figure is now 75.6% (rect, extracted, ``signoff sim`` at ff_hot), short of the 77%
+margin that was asked for before drawing.
+
+Late switch-off at ss_cold and 1.2 V peak on the drawn block
+------------------------------------------------------------
+
+On the extraction the switch-off lead at ss_cold and 1.2 V peak is -2.3 ns, and reverse charge is 2.65%
+against the 2% limit. The comparator output falls only when IN - VOUT has already crossed zero (-1.3 mV), and the
+latch and driver then take another 2.2 ns. A wider offset sink (6 um instead of 4.1 um, about 15 uA) moved that
+corner to -0.34 ns and 0.00% reverse charge, but the same extra offset at high VCTL put the lead at ff_hot and
+1.8 V peak to 8.1 ns, PCE there to 72.8% and a device to 1.986 V (rect, extracted, ``signoff sim`` at each
+corner). It was not kept. The compensating offset must grow as VCTL falls much more steeply than the present
+return path (MQ, MQL) makes it, and that path costs static current at high VCTL unless it is switched with OFS.
+This row is listed as unmet with its figure.

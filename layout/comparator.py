@@ -1,6 +1,5 @@
 """The comparator: common-centroid input row, loads, OA floor, offset and output stages."""
 
-import argparse
 from collections import namedtuple
 
 import gdstk
@@ -424,19 +423,3 @@ def build(lib):
         pins[name] = (layer, (kit.snap(rect[0] + dx), kit.snap(rect[1] + dy),
                               kit.snap(rect[2] + dx), kit.snap(rect[3] + dy)))
     return cell, pins
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/comparator.gds")
-    args = parser.parse_args()
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, pins = build(lib)
-    for name in ("IN", "SENSE", "OFS", "OUT", "VCTL", "WELL", "IB", "GND"):
-        layer, rect = pins[name]
-        kit.label(cell, name, (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2, layer)
-    lib.write_gds(args.out)
-
-
-if __name__ == "__main__":
-    main()

@@ -1,6 +1,5 @@
 """Compensation block of the active diode: latches, blanking, offset control and driver."""
 
-import argparse
 import os
 import sys
 
@@ -418,17 +417,3 @@ def build(lib):
     for net, (layer, rect) in pins.items():
         kit.label(cell, net, (rect[0] + rect[2]) / 2, rect[3] - 0.3, layer)
     return cell, pins
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/compensation.gds")
-    args = parser.parse_args()
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    build(lib)
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    lib.write_gds(args.out)
-
-
-if __name__ == "__main__":
-    main()

@@ -1,6 +1,5 @@
 """The power switch: one pfet_01v8_lvt of 50 fingers in its own n-well."""
 
-import argparse
 
 import gdstk
 
@@ -93,19 +92,3 @@ def build(lib):
         "nwell": ("nwell", well),
     }
     return cell, pins
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/pswitch.gds")
-    args = parser.parse_args()
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, pins = build(lib)
-    for name in ("IN", "VOUT", "GATE", "WELL"):
-        layer, rect = pins[name]
-        kit.label(cell, name, (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2, layer)
-    lib.write_gds(args.out)
-
-
-if __name__ == "__main__":
-    main()
