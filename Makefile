@@ -30,7 +30,7 @@ plots: layout
 # the delay budget in doc/, from rect runs on the drawn block at tt, VCTL about 0.8, 1.0 and 1.6 V
 delays: layout
 	rm -rf build/delays
-	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.0,1.2,1.8 --out build/delays
+	-$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.0,1.2,1.8 --out build/delays
 	$(PYTHON) tools/delays.py build/delays/spec/rect/tt_vpk_1.0 build/delays/spec/rect/tt_vpk_1.2 \
 		build/delays/spec/rect/tt_vpk_1.8 --out doc/timing.rst \
 		--intro "Stage delays of active diode A in the rect bench on the extracted active diode at tt, 1.0, 1.2 and 1.8 V peak (make delays). The set path runs from IN crossing VOUT to GATE at VCTL/2, the reset path from OUT falling to GATE at VCTL/2."
@@ -40,11 +40,11 @@ sim:
 	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.5
 
 # outside CI: the whole rectifier with 20 fixed-seed mismatch samples at tt and ss_cold, 1.2 V peak
-# (about 100 CPU-minutes)
+# (about 100 CPU-minutes). signoff sim exits non-zero when a row is missed, which is recorded, not a stop.
 mismatch:
 	rm -rf build/mismatch
-	$(SIGNOFF) sim signoff/vigrect.toml rect --schematic --corner tt --at vpk=1.2 --samples 20 --out build/mismatch/tt
-	$(SIGNOFF) sim signoff/vigrect.toml rect --schematic --corner ss_cold --at vpk=1.2 --samples 20 --out build/mismatch/ss_cold
+	-$(SIGNOFF) sim signoff/vigrect.toml rect --schematic --corner tt --at vpk=1.2 --samples 20 --out build/mismatch/tt
+	-$(SIGNOFF) sim signoff/vigrect.toml rect --schematic --corner ss_cold --at vpk=1.2 --samples 20 --out build/mismatch/ss_cold
 	$(PYTHON) tools/runtable.py build/mismatch/tt build/mismatch/ss_cold --bench rect --summary \
 		--figures reverse_pct,lead_ns,vce_pct,pce_pct,pulses_per_half_cycle --out doc/mismatch.rst \
 		--title "Whole-rectifier mismatch" \
@@ -53,8 +53,8 @@ mismatch:
 # outside CI: each block's shortest bench at the corner crossings (about 40 CPU-minutes)
 crossings:
 	rm -rf build/crossings
-	$(SIGNOFF) sim signoff/extra/crossings.toml rect --at vpk=1.2,1.8 --out build/crossings/rect
-	$(SIGNOFF) sim signoff/extra/crossings.toml offset bias_start --out build/crossings/blocks
+	-$(SIGNOFF) sim signoff/extra/crossings.toml rect --at vpk=1.2,1.8 --out build/crossings/rect
+	-$(SIGNOFF) sim signoff/extra/crossings.toml offset bias_start --out build/crossings/blocks
 	$(PYTHON) tools/runtable.py build/crossings/rect --bench rect \
 		--figures vce_pct,pce_pct,reverse_pct,lead_ns,controller_uw,max_device_v,pulses_per_half_cycle \
 		--out doc/crossings_rect.rst --title "Corner crossings: whole rectifier" \

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and read only the
 specification and the plan. Each finding below was fixed in the plan. The last column names the run that covers
-the finding and what that run shows now. Figures come from the schematic at the corner named, from
-``signoff run signoff/vigrect.toml`` unless another run is named.
+the finding and what that run shows now. Figures come from the extracted active diode (the other blocks
+schematic) at the corner named, from ``signoff run signoff/vigrect.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,10 @@ the finding and what that run shows now. Figures come from the schematic at the 
        the latch resets when the comparator falls with OFS asserted. The backstop is an unconditional reset
        when IN falls below VCTL/2.
      - rect at every corner at 1.2 and 1.8 V (vce_1v2, pce_1v8, reverse_1v2, reverse_1v8) with
-       pulses_per_half_cycle and lead_ns. At 1.2 V VCE is 85.3 to 87.9% and reverse charge 0.002 to 1.00%; at 1.8 V PCE is 75.8 to 80.3% and reverse charge 0.000 to 0.26%. One pulse per half cycle everywhere; lead -1.59 to 2.42 ns. The static Vc is 46 to 58 mV, above the planned 10 to 25 mV, because the comparator lags about 30 mV on the conduction slope (listed).
+       pulses_per_half_cycle and lead_ns, on the extracted active diode. At 1.2 V VCE is 79.96 to 84.7% and
+       reverse charge 0.002 to 4.96% (ss_cold, listed); at 1.8 V PCE is 75.5 to 80.0% and reverse charge at most
+       0.27%. One pulse per half cycle everywhere from 1.2 V; lead -3.05 to 2.17 ns (listed). The static Vc is
+       53 mV, above the planned 10 to 25 mV, because the comparator lags on the conduction slope (listed).
    * - 2
      - EMF stepped on at 1.8 V. With each gate at VOUT the switches act as PMOS diodes and the input rides 0.6
        to 0.8 V above the output, to 2.3 to 2.6 V before READY.
@@ -32,15 +35,18 @@ the finding and what that run shows now. Figures come from the schematic at the 
      - While READY is low each GATE follows the opposite input through a start-up device, so the switches form
        a cross-coupled PMOS bridge. The latch starts locked when READY rises.
      - Project row device_voltage (max_device_v at most 1.95 V at 1.2 and 1.8 V, every corner, whole run from
-       zero output). Met: 1.309 to 1.915 V at tt and 1.170 to 1.949 V over the corners, after the driver and start-up gates were moved onto a local READY buffer (READY had reached 2.14 to 2.21 V). The margin at ss_cold and 1.8 V is 1 mV (listed).
+       zero output). Met on the extraction: 1.137 to 1.848 V. The set stack's middle node, which had put 1.954 V
+       across XNS1 on the schematic, is held by an nfet gate capacitor (doc/failures.rst).
    * - 3
      - Offset bench with IN fed through 1 kOhm. The switch pulls IN to VOUT before GATE moves, so a 40 mV
        offset reads under 4 mV, and the reset figure is undefined.
      - serious
      - IN and VOUT are each driven through 1 Ohm. The set figure is read where the comparator output crosses
        VCTL/2, and the reset figure on a falling ramp after set and blanking.
-     - offset bench and the row comparator_offset; the measurement test on a clamped waveform. The planted
-       fault (one input device shifted by 30 mV) is not built yet. offset bench at tt: set offset -5.6 to +5.3 mV in 17 of 20 samples. Three samples give no reset reading, because the latch resets on a dip of OUT that does not cross VCTL/2, so the row is pending. The clamped-waveform test passes (a clamped input is refused).
+     - offset bench and the row comparator_offset, both on the extraction. All 20 samples read: -4.2 to
+       +9.2 mV at tt. The reset is read on GATE, and reads at ss_cold and ff_hot too (nominal: set +8.2 and
+       +2.7 mV, Vc 44 and 57 mV). The comparator fault reads about 57 mV; a test checks a 30 mV offset on both
+       ramps, and the clamped-waveform test refuses a clamped input.
    * - 4
      - Reverse charge taken from the VOUT pin current. Each gate edge moves about 2 pC of gate displacement,
        twice the 2% budget.
@@ -48,49 +54,62 @@ the finding and what that run shows now. Figures come from the schematic at the 
      - Forward and reverse charge come from the switch devices' channel current, directed by the sign of
        IN - VOUT. The transient uses gear integration.
      - Measurement tests with a known displacement pulse and a probe whose sign is not the direction; rect rows
-       reverse_1v2 and reverse_1v8. Measurement tests pass. Reverse charge is 0.000 to 1.00% at 1.2 and 1.8 V over the corners.
+       reverse_1v2 and reverse_1v8 on the extraction, whose switch channel currents are summed over its 50
+       extracted devices. Reverse charge is at most 0.31% everywhere but ss_cold at 1.2 V (4.96%, listed).
    * - 5
      - 20 mismatch samples at 1.8 V. At about 5 mV/ns a 4 mV offset sigma is 0.8 ns of timing sigma, and the
        worst sample switches off 1.6 to 2.2 ns late.
      - moderate
      - A systematic switch-off lead of 0.3 to 1.5 ns at every corner and amplitude, and an offset sigma of at
        most 3 mV. The model prints reverse charge over the 20 samples.
-     - lead_ns in rect; model_offsets.reverse_pct is not built yet (model). lead_ns is -1.59 ns at ss_cold and 1.2 V, outside the planned 0.3 to 1.5 ns, and 0.23 to 2.42 ns elsewhere; no whole-rectifier mismatch run exists yet (listed).
+     - lead_ns in rect; ``make mismatch`` on the schematic (doc/mismatch.rst): at tt and 1.2 V the lead spans
+       0.78 to 1.65 ns over the 20 samples and reverse charge stays at 0.002%. model_offsets.reverse_pct needs
+       the model, which is not built yet.
    * - 6
      - ss_cold at 1.2 V with a 3 ns switch-on delay. IN keeps rising at 75 to 110 mV/ns until the switch
        closes, an overshoot of 0.28 to 0.35 V.
      - moderate
      - Switch-on delay of at most 1.5 ns at every corner and amplitude, so the overshoot stays at most 0.15 V.
-     - rect at ss_cold (vce_1v2, main) with overshoot_mv printed. Overshoot is 160 to 211 mV, over the planned 150 mV (listed), but VCE holds at 85.3% (ss_cold, 1.2 V) and 89.8% (ss_cold, 1.5 V).
+     - rect at ss_cold (vce_1v2, main) with overshoot_mv printed. Overshoot is 194 to 280 mV on the
+       extraction, over the planned 150 mV (listed); VCE at ss_cold is 79.96% at 1.2 V (listed) and 87.4% at
+       1.5 V.
    * - 7
      - bias_start on the 100 us ramp with the reference stuck at zero. The final current is leakage, the trace
        is within 10% of it from the ramp's end, and the figure reads zero, a pass.
      - serious
      - The bench fails unless the final current lies within 2 to 10 uA and READY is high.
-     - bias_start on both ramps; the measurement test on a never-starting waveform. The planted fault that
-       removes the start-up device is not built yet. bias_start passes at every corner (0.56 to 0.60 us, 4.36 to 5.71 uA); the never-starting test fails the measurement as it must.
+     - bias_start on both ramps, with iref_ua and ready_v held by their own rows; the planted fault that puts
+       the start-up pull-down's gate on GND is caught by bias_startup (t_start_us reads the whole run, 10 us).
+       bias_start passes at every corner (0.56 to 0.60 us, 4.36 to 5.71 uA).
    * - 8
      - Steady state at ff_hot. An 800 um pfet_01v8_lvt at 0.35 um leaks 58 uA from VOUT into the grounded
        input, 5.6 to 6.0% reverse charge.
      - serious
      - Off-state leakage of at most 5 uA at ff_hot and VSD 1.65 V, with the on-resistance relaxed to 20 Ohm
        and the gate to 4.5 pF so that a longer channel fits.
-     - rect rows reverse_1v2 and reverse_1v8 at ff_hot, with leakage in the channel current. The switch is 1000 um at 0.55 um (4.1 uA off leakage at ff_hot from the switch table). At ff_hot reverse charge is 0.26 to 0.30%.
+     - rect rows reverse_1v2 and reverse_1v8 at ff_hot, with leakage in the channel current: 0.26 to 0.31% on
+       the extraction.
    * - 9
      - controller_power from VCTL alone misses the switches' gate coupling into VOUT and the bulk switches.
      - moderate
      - controller_uw is the mean of VOUT times the net channel current less the load power. vctl_uw is
        printed beside it.
-     - rect row controller_power; the measurement test with a known gate-coupling loss. controller_uw is 348 uW at tt and 1.5 V (limit 400 uW, plan budget 330 uW, listed); the gate-coupling test passes.
+     - rect row controller_power; the measurement test with a known gate-coupling loss. controller_uw is
+       329 uW at tt and 1.5 V on the extraction (limit 400 uW, plan budget 330 uW), after the gate drivers were
+       made smaller for PCE at ff_hot.
    * - 10
      - The rect rows are held only on the schematic. If layout capacitance adds 2.3 ns to the comparator,
        latch and driver, a switch that is off 0.3 ns early on the schematic is 2 ns late when drawn (about 3%
        reverse charge), while the slow-ramp offset row, the only row of the analog configuration, cannot see
        delay.
      - serious
-     - The analog configuration of the drawn active diode also runs every rect row at its limits and corners,
-       with the extracted diode in both positions and the other blocks as schematics.
-     - Not built yet: the layout does not exist. Listed in signoff/pending.
+     - The drawn active diode has its layout key in signoff/vigrect.toml, so every rect row and the offset row
+       simulate its extraction in both positions; signoff/active_diode.toml holds DRC, LVS and the offset row
+       on the block alone.
+     - Every locked rect row on the extraction (``signoff run`` in CI). The case happened as predicted: the
+       extraction made the switch-off 0.5 to 2.5 ns later and at first stalled the start-up at ss_cold. After
+       the fixes in doc/failures.rst every rect row is met at every corner but two at ss_cold and 1.2 V peak:
+       reverse charge 4.96% (limit 2%) and VCE 79.96% (limit 80%), both listed.
 
 Second review: the drawn active diode, faults, model and CI time
 ================================================================
@@ -114,7 +133,7 @@ built yet, so finding 13 is covered only for the parts that exist.
      - serious
      - A fault in a drawn block patches the layout script too and rebuilds it (``make layout``), so the
        extraction carries it and LVS still matches.
-     - FAULT_11
+     - The planted fault tests/faults/comparator_input_width.patch (MB11 at 32 um in schematic and layout script) rebuilds the layout, which still matches, and comparator_offset must fail on the extraction (the ``faults`` check of ``signoff run signoff/vigrect.toml``). A nominal run of it read a set offset of 57 mV.
    * - 12
      - A fault that stops a bench is a crash, not a catch: a dead reference made the post script print nothing,
        and a 30 mV offset fell outside the set ramp and took the set figure down with the failed reset reading.
@@ -122,14 +141,14 @@ built yet, so finding 13 is covered only for the parts that exist.
      - Misbehaving circuits print failing figures. bias_start prints t_start_us up to the end of the run,
        iref_ua and ready_v, each with its own row. The offset bench prints each figure on its own, its set ramp
        spans 60 mV either side of VOUT and its reset ramp starts 130 mV above VOUT.
-     - FAULT_12
+     - bias_start prints failing figures for a dead reference: the planted fault tests/faults/bias_startup_gate.patch read t_start_us 10, iref_ua 0.0001 and ready_v 0 at tt, and is caught by bias_startup. Measurement tests cover a partial OUT dip, a 30 mV offset on both ramps, a reset that only the unconditional path makes, and a failed reset that leaves the set figure printed.
    * - 13
      - Ten extracted rect runs, the model's comparisons and the mismatch runs come to about 400 CPU-minutes,
        past CI's limit on a 2-core machine.
      - serious
      - A budget of about 150 CPU-minutes for the whole of .ci/run: the rect transient cut from 8 to 5 us (8 us
        at 1.0 V peak only), the offset bench cut from 4.6 to 3.3 us.
-     - CI_13
+     - .ci/run on a clean clone, timed with ``time``: see the closing figures in the README's Sign-off section. The model's runs are not built yet.
    * - 14
      - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the
        switch may come out as one device a finger.
@@ -137,11 +156,11 @@ built yet, so finding 13 is covered only for the parts that exist.
      - rect is a command bench (vigrect.rectbench) that reads the netlist it simulates, finds the switch devices
        by their connection between IN and VOUT, sums their channel currents, saves every device terminal, and
        fails when it finds no switch.
-     - RECT_14
+     - Every rect row in ``signoff run`` simulates the extraction, where the switch comes out as 50 renumbered devices and is found and summed. Tests cover renumbered fingers drawn either way round and a netlist with no switch, which fails.
    * - 15
      - A layout fault that cannot fail: a broken common centroid or an open strap moves no figure here, since the
        kit's mismatch has no gradient and the extraction has no resistance.
      - serious
      - The layout fault is a slip that LVS compares: the right half of MA11 placed as one finger, so the drawn
        device is 12 um against 16 um.
-     - LAYOUT_15
+     - tests/faults/layout_input_finger.patch in signoff/active_diode.toml, caught by lvs (XCMP/XMA11 is W=16 in the schematic and W=12 in the layout).

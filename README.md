@@ -28,47 +28,69 @@ the comparators. Everything runs from the rectified output.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout), from
-`signoff run signoff/vigrect.toml` at the corner and loaded input peak named. The EMF is set at tt for each
-peak and held at the other corners, so the measured peak differs there. The rectifier starts from zero output
-in every run, and the figures are taken over the last 10 carrier cycles of an 8 us transient.
+Every figure below comes from `signoff run signoff/vigrect.toml` as CI runs it on a clean clone, with the
+active diode drawn and extracted (capacitance only) in both positions and the other blocks (nlower, bulk
+switches, reference) as schematics. The EMF is set at tt for each loaded peak on that extraction and held at the
+other corners, so the measured peak differs there. The rectifier starts from zero output in every run, and the
+figures are taken over the last 10 carrier cycles of a 5 us transient (8 us at 1.0 V peak).
 
-| row | limit | worst figure | status |
+| row | limit | worst figure (extracted) | status |
 |---|---|---|---|
-| main_tt: PCE at 1.5 V, tt | at least 75% | 78.5% | met |
-| main: VCE at 1.5 V | at least 80% | 89.8% (ss_cold) | met |
-| vce_1v2: VCE at 1.2 V | at least 80% | 85.3% (ss_cold) | met |
-| pce_1v8: PCE at 1.8 V | at least 75% | 75.8% (ff_hot) | met |
-| reverse_1v2, reverse_1v8: reverse charge | at most 2% | 1.00% (ss_cold, 1.2 V) | met |
-| startup_1v2: t90 at 1.2 V | at most 10 us | 1.73 us (ss_cold) | met |
-| controller_power at 1.5 V, tt | at most 400 uW | 348 uW | met |
-| comparator_offset, 20 samples at tt | within 15 mV | -5.6 to +5.3 mV in 17 samples; 3 give no reading | pending |
-| bias_startup | at most 2 us | 0.60 us (ss_cold), reference 4.36 to 5.71 uA | met |
-| vce_1v8_stretch | at least 90% | 91.8% (ss_cold) | met (stretch) |
-| operation_1v0_stretch | at least 80% at 1.0 V, tt | 76.4% (the controller drops out near 1.03 V) | missed (stretch) |
-| model_agreement, model_offsets | | the model is not built yet | pending |
-| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.202, 1.504, 1.805 V met; 1.029 V at 1.0 V | pending at 1.0 V |
-| project: largest device voltage at 1.2 and 1.8 V | at most 1.95 V | 1.949 V (ss_cold, 1.8 V) | met |
-| project: pulses per half cycle | exactly 1 | 1 at every corner and peak | met |
+| main_tt: PCE at 1.5 V, tt | at least 75% | 78.0% | met |
+| main: VCE at 1.5 V | at least 80% | 87.4% (ss_cold) | met |
+| vce_1v2: VCE at 1.2 V | at least 80% | 79.96% (ss_cold) | missed, listed |
+| pce_1v8: PCE at 1.8 V | at least 75% | 75.5% (ff_hot) | met |
+| reverse_1v2: reverse charge at 1.2 V | at most 2% | 4.96% (ss_cold) | missed, listed |
+| reverse_1v8: reverse charge at 1.8 V | at most 2% | 0.27% (ss_cold) | met |
+| startup_1v2: t90 at 1.2 V | at most 10 us | 1.95 us (ss_cold) | met |
+| controller_power at 1.5 V, tt | at most 400 uW | 329 uW | met |
+| comparator_offset, 20 samples at tt | within 15 mV | -4.2 to +9.2 mV | met |
+| comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | -4.2 to +9.2 mV | met |
+| bias_startup (schematic) | at most 2 us | 0.60 us (ss_cold) | met |
+| vce_1v8_stretch | at least 90% | 89.9% (ss_cold) | missed (stretch) |
+| operation_1v0_stretch | at least 80% at 1.0 V, tt | no figure: the controller never takes over | missed (stretch) |
+| model_agreement, model_offsets | | the model is not built yet | listed |
+| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.203, 1.505, 1.804 V met; no figure at 1.0 V | listed at 1.0 V |
+| project: largest device voltage at 1.2 and 1.8 V | at most 1.95 V | 1.848 V (ss_cold, 1.8 V) | met |
+| project: pulses per half cycle | exactly 1 | 1 at every corner and peak from 1.2 V | met |
+| project: reference current and READY (schematic) | 2 to 10 uA, READY above 0.5 V | 4.36 to 5.71 uA, READY 1.00 V | met |
 
-The rect bench at each corner and peak (schematic, `signoff run`):
+The rect bench at each corner and peak (extracted active diode, `signoff run`):
 
-| figure | tt 1.2 V | tt 1.5 V | tt 1.8 V | ss_cold 1.2 V | ss_cold 1.5 V | ss_cold 1.8 V | ff_hot 1.2 V | ff_hot 1.5 V | ff_hot 1.8 V | tt 1.0 V |
-|---|---|---|---|---|---|---|---|---|---|---|
-| measured input peak (V) | 1.202 | 1.504 | 1.805 | 1.243 | 1.542 | 1.845 | 1.139 | 1.435 | 1.725 | 1.029 |
-| VCE (%) | 86.8 | 90.4 | 92.3 | 85.3 | 89.8 | 91.8 | 87.9 | 91.5 | 93.5 | 76.4 |
-| PCE (%) | 77.1 | 78.5 | 78.8 | 78.4 | 80.2 | 80.3 | 73.4 | 75.2 | 75.8 | 70.1 |
-| reverse charge (%) | 0.002 | 0.002 | 0.002 | 1.004 | 0.000 | 0.000 | 0.301 | 0.273 | 0.256 | 11.230 |
-| t90 (us) | 1.54 | 1.40 | 1.36 | 1.73 | 1.43 | 1.36 | 1.47 | 1.40 | 1.32 | 2.21 |
-| controller power (uW) | 186 | 348 | 558 | 158 | 311 | 508 | 226 | 404 | 633 | 88 |
-| largest device voltage (V) | 1.309 | 1.589 | 1.915 | 1.673 | 1.731 | 1.949 | 1.170 | 1.506 | 1.818 | 1.254 |
-| pulses per half cycle | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| input overshoot (mV) | 187 | 184 | 190 | 211 | 198 | 203 | 164 | 162 | 162 | 261 |
-| switch-off lead (ns) | 0.52 | 1.31 | 1.31 | -1.59 | 0.23 | -0.29 | 1.39 | 2.19 | 2.42 | -4.68 |
-| ripple (mV) | 69 | 91 | 113 | 70 | 90 | 111 | 69 | 92 | 115 | 60 |
+| figure | tt 1.2 V | tt 1.5 V | tt 1.8 V | ss_cold 1.2 V | ss_cold 1.5 V | ss_cold 1.8 V | ff_hot 1.2 V | ff_hot 1.5 V | ff_hot 1.8 V |
+|---|---|---|---|---|---|---|---|---|---|
+| measured input peak (V) | 1.203 | 1.505 | 1.804 | 1.255 | 1.546 | 1.841 | 1.137 | 1.437 | 1.728 |
+| VCE (%) | 83.1 | 88.3 | 90.6 | 79.96 | 87.4 | 89.9 | 84.7 | 89.1 | 91.3 |
+| PCE (%) | 75.6 | 78.0 | 78.8 | 75.5 | 79.4 | 80.0 | 72.5 | 74.6 | 75.5 |
+| reverse charge (%) | 0.002 | 0.002 | 0.002 | 4.96 | 0.000 | 0.27 | 0.31 | 0.28 | 0.26 |
+| t90 (us) | 1.55 | 1.43 | 1.36 | 1.95 | 1.43 | 1.32 | 1.51 | 1.40 | 1.36 |
+| controller power (uW) | 170 | 329 | 523 | 138 | 294 | 477 | 206 | 386 | 601 |
+| largest device voltage (V) | 1.370 | 1.505 | 1.811 | 1.714 | 1.787 | 1.848 | 1.137 | 1.437 | 1.765 |
+| input overshoot (mV) | 230 | 215 | 219 | 280 | 235 | 236 | 199 | 194 | 199 |
+| switch-off lead (ns) | -0.49 | 0.65 | 0.67 | -3.05 | -0.49 | -1.03 | 0.61 | 1.76 | 2.17 |
+| ripple (mV) | 66 | 89 | 109 | 71 | 89 | 109 | 65 | 89 | 111 |
+
+At 1.0 V peak and tt the controller never takes over on the extraction: the bridge stays in its start-up mode
+and the rect post finds no switch pulse, so that run gives no figure. The late switch-off at ss_cold and 1.2 V
+peak, where the comparator at VCTL 1.0 V trips only after the input has crossed the output, is the open design
+problem; doc/failures.rst records the attempts. Whole-rectifier mismatch (doc/mismatch.rst) and the corner
+crossings (doc/crossings_rect.rst, doc/crossings_offset.rst, doc/crossings_bias.rst) were run on the schematic
+outside CI.
 
 What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`. The design's
 failures and fixes are in doc/failures.rst, and the plan's review in doc/design_review.rst.
+
+## Layout
+
+The active diode is drawn by layout/active_diode.py (gdstk) from one cell each for the switch, the comparator and
+the compensation block, with the primitives in layout/kit.py. It measures 206.8 x 54.6 um (11281 um² of drawn
+area by signoff's figure), passes the kit's KLayout deck and Magic's full rules with no error, and matches its
+schematic in LVS. From left to right: the comparator (its input pair in one row, dummy, MA11, MB11, MA12, MB11,
+MA11, dummy, with the loads matched the same way, and the 20 x 20 um MIM of GA), the compensation block (pfets in
+one n-well row at VCTL, nfets below, the start-up device in its own n-well at GATE) and the 1000 um switch in its
+n-well at WELL, with met3 trunks above all three. `make plots` draws doc/layout.png from the built GDS.
+
+![layout](doc/layout.png)
 
 ## Use
 
@@ -77,8 +99,12 @@ sign-off tool `signoff` on its path:
 
 ```
 make setup sim      # the rectifier at tt and 1.5 V peak, printing its figures
-make setup test     # pytest, signoff run on each configuration in signoff/, and the pending list
+make setup test     # tables, layout, pytest, signoff run on each configuration in signoff/, pending list
 ```
+
+`make layout` writes build/gds/active_diode.gds. Outside CI, `make mismatch` runs the whole rectifier with 20
+mismatch samples at tt and ss_cold, `make crossings` runs the benches at the corner crossings, and `make delays`
+writes the delay budget of the switching path into doc/timing.rst.
 
 `make tables` sweeps the gm/ID, switch and inverter-delay tables from the kit into `build/tables/`, which the
 device sizes in `circuit/` were chosen from. `make emf` finds the EMF that gives each loaded peak at tt and
@@ -97,9 +123,10 @@ not built yet; `make test` prints it.
 | folder | contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block |
+| layout/ | the gdstk layout of the active diode |
 | benches/ | ngspice testbenches, the coil fixture and the generated EMF table |
 | vigrect/ | measurement code used by the benches' post scripts |
-| tools/ | table sweep, EMF search and save-list generator |
+| tools/ | table sweep, EMF search, run tables, delay budget and layout picture |
 | tests/ | pytest tests of the measurement code; inputs written here in tests/cases/ |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (the rectifier, the drawn active diode), locked limits, the pending list, and the corner crossings in extra/ |
 | doc/ | design review, design failures, plots |
