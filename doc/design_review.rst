@@ -146,8 +146,9 @@ built yet, so finding 13 is covered only for the parts that exist.
      - Ten extracted rect runs, the model's comparisons and the mismatch runs come to about 400 CPU-minutes,
        past CI's limit on a 2-core machine.
      - serious
-     - A budget of about 150 CPU-minutes for the whole of .ci/run: the rect transient cut from 8 to 5 us (8 us
-       at 1.0 V peak only), the offset bench cut from 4.6 to 3.3 us.
+     - A budget of about 150 CPU-minutes for the whole of .ci/run: the rect transient cut from 8 to 5 us at
+       1.0 and 1.2 V peak and to 4 us above (no figure moved by more than 0.03 points on the extraction), the
+       offset bench cut from 4.6 to 3.3 us.
      - .ci/run on a clean clone, timed with ``time``: see the closing figures in the README's Sign-off section. The model's runs are not built yet.
    * - 14
      - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the

@@ -54,11 +54,11 @@ def test_bench_saves_switch_probes_and_every_terminal(tmp_path):
     assert "v(xdut.xada.xcomp.onb)" in saves
     assert "v(xdut.xbias.vp)" in saves
     assert len(saves) == len(set(saves))
-    assert "tran 0.1n 5u 0 0.2n" in text
+    assert "tran 0.1n 4u 0 0.2n" in text
 
 
-@pytest.mark.parametrize("vpk, stop", [(1.0, "8u"), (1.2, "5u"), (1.8, "5u")])
-def test_lowest_peak_runs_longer(tmp_path, vpk, stop):
+@pytest.mark.parametrize("vpk, stop", [(1.0, "5u"), (1.2, "5u"), (1.5, "4u"), (1.8, "4u")])
+def test_low_peaks_run_longer(tmp_path, vpk, stop):
     text = rectbench.bench_text(str(tmp_path), header(tmp_path), cells(tmp_path, LEAVES), vpk)
     assert f"tran 0.1n {stop} 0 0.2n" in text
 

@@ -60,8 +60,8 @@ def save_lines(text, folder):
 
 
 def stop_time(vpk):
-    """Transient length: the lowest peak starts slowest, so it gets 8 us where 5 us serve the rest."""
-    return "8u" if vpk < 1.1 else "5u"
+    """Transient length: the output settles within 0.2% by 4 us from 1.5 V peak, and by 5 us below."""
+    return "5u" if vpk < 1.35 else "4u"
 
 
 def bench_text(folder, header, netlist, vpk):

@@ -32,7 +32,8 @@ Every figure below comes from `signoff run signoff/vigrect.toml` as CI runs it o
 active diode drawn and extracted (capacitance only) in both positions and the other blocks (nlower, bulk
 switches, reference) as schematics. The EMF is set at tt for each loaded peak on that extraction and held at the
 other corners, so the measured peak differs there. The rectifier starts from zero output in every run, and the
-figures are taken over the last 10 carrier cycles of a 5 us transient (8 us at 1.0 V peak).
+figures are taken over the last 10 carrier cycles of a 5 us transient at 1.0 and 1.2 V peak and a 4 us one
+above (on the runs below, cutting 1.5 and 1.8 V from 5 to 4 us moved no figure by more than 0.03 points).
 
 | row | limit | worst figure (extracted) | status |
 |---|---|---|---|
