@@ -27,17 +27,15 @@ layout:
 plots: layout
 	$(PYTHON) tools/layoutplot.py build/gds/active_diode.gds --cell active_diode --out doc/layout.png
 
-# the delay budget in doc/, from rect runs on the drawn block at tt, VCTL about 0.8, 1.0 and 1.6 V
+# the delay budget in doc/, from rect runs on the drawn block at VCTL about 1.0 and 1.6 V. At 1.0 V
+# peak (VCTL 0.8 V) the controller does not take over, so there is no pulse to time.
 delays: layout
 	rm -rf build/delays
-	-$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.0,1.2,1.8 --out build/delays
-	$(PYTHON) tools/delays.py build/delays/spec/rect/tt_vpk_1.0 build/delays/spec/rect/tt_vpk_1.2 \
-		build/delays/spec/rect/tt_vpk_1.8 --out doc/timing.rst \
-		--intro "Stage delays of active diode A in the rect bench on the extracted active diode at tt, 1.0, 1.2 and 1.8 V peak (make delays). The set path runs from IN crossing VOUT to GATE at VCTL/2, the reset path from OUT falling to GATE at VCTL/2."
-
-# the main job: the rectifier at tt and 1.5 V peak
-sim:
-	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.5
+	-$(SIGNOFF) sim signoff/vigrect.toml rect --at vpk=1.2,1.8 --out build/delays
+	$(PYTHON) tools/delays.py build/delays/spec/rect/tt_vpk_1.2 build/delays/spec/rect/tt_vpk_1.8 \
+		build/delays/spec/rect/ss_cold_vpk_1.2 build/delays/spec/rect/ss_cold_vpk_1.8 \
+		build/delays/spec/rect/ff_hot_vpk_1.2 build/delays/spec/rect/ff_hot_vpk_1.8 --out doc/timing.rst \
+		--intro "Stage delays of active diode A in the rect bench on the extracted active diode (make delays, the same runs as the rect rows of signoff run). The set path runs from IN crossing VOUT to GATE falling through VCTL/2, the reset path from OUT falling to GATE rising through VCTL/2, and blanking from GATE falling to OFS rising. At 1.0 V peak (VCTL about 0.8 V) the controller does not take over, so there is no pulse to time."
 
 # outside CI: the whole rectifier with 20 fixed-seed mismatch samples at tt and ss_cold, 1.2 V peak
 # (about 100 CPU-minutes). signoff sim exits non-zero when a row is missed, which is recorded, not a stop.

@@ -168,7 +168,10 @@ EMF at 1.0 V peak
 -----------------
 
 No EMF gives a loaded peak of 1.0 V at tt: an EMF of 0.2899 V gives 0.80 V with the controller not running, and
-0.2905 V gives 1.033 V with it running. The controller needs about 0.72 V of VCTL.
+0.2905 V gives 1.033 V with it running. The controller needs about 0.72 V of VCTL. On the extracted active diode the
+same EMF leaves the rectifier in its start-up bridge for the whole run (no switch pulse in the rect bench at tt),
+so neither the 1.0 V EMF row nor the 1.0 V stretch row has a figure. The controller's minimum supply at ss_cold
+(below 0.9 V in the plan) is not met either: it stalled at VCTL 0.66 V before the detector fix above.
 
 Reset threshold read on a partial dip of OUT
 --------------------------------------------
@@ -237,8 +240,8 @@ the wiring, so the switch-off came later every cycle. The reverse current pulled
 the controller further. At VCTL 0.66 V the input level detector's L 1 pull-up lifted INLO to only 0.37 V, so the
 unconditional reset never came either, and the latch stayed on. Three changes mended it: the reset now takes INLO
 from the first detector stage (its two following inverters are gone) with that stage at L 0.5 um, the blanking
-resistor is 8 um instead of 14 um, and the ON, BLR and OFS stages are two to three times wider. The same run then
-settles at 1.05 V (rect, extracted, ``signoff sim`` at ss_cold).
+resistor is 8 um instead of 14 um, and the ON, BLR and OFS stages are two to three times wider. The same corner
+now settles at 1.00 V (rect, extracted, CI run of ``signoff run``), with the switch-off still late (see below).
 
 PCE at ff_hot on the drawn block
 --------------------------------
@@ -247,17 +250,18 @@ The extraction took PCE at ff_hot and 1.8 V peak from 75.8% to 74.5%, below the 
 controller. Schematic trials at that corner (no wire loads) gave: switch 900 um +0.6 points, switch 800 um +1.0
 points but 1.958 V on a device, a smaller offset-return source and a longer push-pull pfet +0.2 points, and gate
 drivers of 120 um (pull-down) and 80 um (pull-up) instead of 160 um and 100 um +1.1 points. The smaller drivers
-are kept. The extracted figure is now 75.6% (rect, extracted, ``signoff sim`` at ff_hot), short of the 77%
-margin that was asked for before drawing.
+are kept. The extracted figure is now 75.5% (rect, extracted, CI run of ``signoff run``), short of the 77%
+design margin at 1.8 V peak.
 
 Late switch-off at ss_cold and 1.2 V peak on the drawn block
 ------------------------------------------------------------
 
-On the extraction the switch-off lead at ss_cold and 1.2 V peak is -2.3 ns, and reverse charge is 2.65%
-against the 2% limit. The comparator output falls only when IN - VOUT has already crossed zero (-1.3 mV), and the
-latch and driver then take another 2.2 ns. A wider offset sink (6 um instead of 4.1 um, about 15 uA) moved that
-corner to -0.34 ns and 0.00% reverse charge, but the same extra offset at high VCTL put the lead at ff_hot and
-1.8 V peak to 8.1 ns, PCE there to 72.8% and a device to 1.986 V (rect, extracted, ``signoff sim`` at each
-corner). It was not kept. The compensating offset must grow as VCTL falls much more steeply than the present
+On the extraction the switch-off lead at ss_cold and 1.2 V peak is -3.0 ns, and reverse charge is 4.96%
+against the 2% limit (CI run of ``signoff run``; -2.3 ns and 2.65% before the EMF was found again on the
+extraction, which lowered that corner's peak from 1.28 to 1.25 V). The comparator output falls when IN - VOUT is
+down to 6 mV, and the latch and driver then take another 2.5 ns (doc/timing.rst). A wider offset sink (6 um
+instead of 4.1 um, about 15 uA) moved that corner to -0.34 ns and 0.00% reverse charge with the earlier EMF,
+but the same extra offset at high VCTL put the lead at ff_hot and 1.8 V peak to 8.1 ns, PCE there to 72.8% and a
+device to 1.986 V (rect, extracted, ``signoff sim`` at each corner). It was not kept. The compensating offset must grow as VCTL falls much more steeply than the present
 return path (MQ, MQL) makes it, and that path costs static current at high VCTL unless it is switched with OFS.
 This row is listed as unmet with its figure.
