@@ -46,7 +46,7 @@ mismatch:
 	$(PYTHON) tools/runtable.py build/mismatch/tt build/mismatch/ss_cold --bench rect --summary \
 		--figures reverse_pct,lead_ns,vce_pct,pce_pct,pulses_per_half_cycle --out doc/mismatch.rst \
 		--title "Whole-rectifier mismatch" \
-		--intro "The rect bench on the schematic (no wire loads, since the drawn block carries its own), 20 fixed-seed mismatch samples at tt and at ss_cold, 1.2 V peak (make mismatch)."
+		--intro "The rect bench on the schematic (no wire loads, since the drawn block carries its own), 20 fixed-seed mismatch samples at tt and at ss_cold, 1.2 V peak (make mismatch). The first run of each set is the nominal one. The schematic switches off about 3 ns earlier at ss_cold than the extracted block, which misses the reverse-charge row there without mismatch (signoff/pending)."
 
 # outside CI: each block's shortest bench at the corner crossings (about 40 CPU-minutes)
 crossings:

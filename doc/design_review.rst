@@ -62,8 +62,9 @@ schematic) at the corner named, from ``signoff run signoff/vigrect.toml`` unless
      - moderate
      - A systematic switch-off lead of 0.3 to 1.5 ns at every corner and amplitude, and an offset sigma of at
        most 3 mV. The model prints reverse charge over the 20 samples.
-     - lead_ns in rect; ``make mismatch`` on the schematic (doc/mismatch.rst): at tt and 1.2 V the lead spans
-       0.78 to 1.65 ns over the 20 samples and reverse charge stays at 0.002%. model_offsets.reverse_pct needs
+     - lead_ns in rect; ``make mismatch`` on the schematic (doc/mismatch.rst): at 1.2 V the lead spans 0.78 to
+       1.65 ns at tt and -1.19 to -0.07 ns at ss_cold over the 20 samples, and reverse charge stays at most
+       0.11%. On the extraction ss_cold at 1.2 V already misses the 2% row without mismatch (4.96%, listed). model_offsets.reverse_pct needs
        the model, which is not built yet.
    * - 6
      - ss_cold at 1.2 V with a 3 ns switch-on delay. IN keeps rising at 75 to 110 mV/ns until the switch

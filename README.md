@@ -74,9 +74,13 @@ The rect bench at each corner and peak (extracted active diode, `signoff run`):
 At 1.0 V peak and tt the controller never takes over on the extraction: the bridge stays in its start-up mode
 and the rect post finds no switch pulse, so that run gives no figure. The late switch-off at ss_cold and 1.2 V
 peak, where the comparator at VCTL 1.0 V trips only after the input has crossed the output, is the open design
-problem; doc/failures.rst records the attempts. Whole-rectifier mismatch (doc/mismatch.rst) and the corner
-crossings (doc/crossings_rect.rst, doc/crossings_offset.rst, doc/crossings_bias.rst) were run on the schematic
-outside CI.
+problem; doc/failures.rst records the attempts. Whole-rectifier mismatch (doc/mismatch.rst, 20 samples at
+tt and ss_cold, 1.2 V peak) and the corner crossings (doc/crossings_rect.rst, doc/crossings_offset.rst,
+doc/crossings_bias.rst: ss 70 C, ff 0 C, sf and fs) were run once on the schematic outside CI. Every sample and
+every crossing meets the locked rows there (reverse charge at most 0.12%, VCE at least 86%, PCE at 1.8 V at
+least 77.2%, largest device voltage 1.898 V), but the schematic carries no wiring and switches off about 3 ns
+earlier at ss_cold than the extracted block, so these runs do not stand in for the extraction. The delay budget
+of the switching path is in doc/timing.rst.
 
 What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`. The design's
 failures and fixes are in doc/failures.rst, and the plan's review in doc/design_review.rst.
