@@ -94,7 +94,7 @@ XPON ON ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
 * reset, RB = not (OFS and CMPB, or INLO, or READYB)
 * INLO comes straight from the first detector stage. Behind two more inverters the
 * unconditional reset did not arrive at VCTL 0.6 V at ss_cold on the extracted block,
-* the latch stayed on, and the output settled at 0.68 V instead of 1.07 V.
+* the latch stayed on, and the output settled at 0.68 V instead of about 1.0 V.
 * the OFS and CMPB stack is 2 um, it is on the switch-off path
 XNR1 RB OFS RB_S GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -143,9 +143,9 @@ XPOFS OFS OFSB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pull-down driver, switch-on
-* DN rises through one 36 um pfet; the 120 um nfet moves the 4.4 pF gate to
-* VCTL/2 in about 0.4 ns at 1.0 V. 160 um took 0.1 ns off the switch-on but cost
-* 30 uW of pre-driver charge at ff_hot and 1.8 V peak, about 1.1 points of PCE.
+* DN rises through one 36 um pfet into the 120 um nfet, which pulls the 4.4 pF
+* gate down. 160 um cost 30 uW more at ff_hot and 1.8 V peak in a schematic
+* trial, about 1.1 points of PCE.
 * The latch is held reset while READY is low, so ONB is high and DN low.
 XNDN DN ONB GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -155,9 +155,9 @@ XMNG GATE DN GND GND sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12
 + ad=17.4 as=20.3 pd=123.5 ps=144
 * pull-up driver, switch-off
 * UP = not (ONB and READY): high turns the pull-up off while on and during start-up.
-* One NAND stage of 8 um drives the 180 fF of the 80 um pfet, which lifts the
-* gate to VCTL/2 in about 0.6 ns at 1.0 V. A larger pfet only adds pre-driver
-* charge, since Vc absorbs the switch-off delay.
+* One NAND stage of 8 um drives the gate of the 80 um pfet. ONB to GATE takes
+* about 1.1 ns at VCTL 1.0 V on the extraction (doc/timing.rst). A larger pfet only
+* adds pre-driver charge, since Vc absorbs the switch-off delay.
 XNUPA UP ONB UP_M GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNUPB UP_M READYL GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
