@@ -150,7 +150,7 @@ built yet, so finding 13 is covered only for the parts that exist.
      - A budget of about 150 CPU-minutes for the whole of .ci/run: the rect transient cut from 8 to 5 us at
        1.0 and 1.2 V peak and to 4 us above (no figure moved by more than 0.03 points on the extraction), the
        offset bench cut from 4.6 to 3.3 us.
-     - .ci/run on a clean clone, timed with ``time``: 142.5 CPU-minutes of user time and 0.8 of system time, 25 minutes on 8 cores. The model's runs are not built yet, so they are not in that figure.
+     - .ci/run on a clean clone, timed with ``time``: 125.4 CPU-minutes of user time and 0.8 of system time, 21 minutes on 8 cores. The model's runs are not built yet, so they are not in that figure.
    * - 14
      - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the
        switch may come out as one device a finger.

@@ -123,10 +123,11 @@ The project needs `signoff`, its sign-off tool (`signoff help`). It runs the ben
 means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or
 not built yet; `make test` prints it.
 
-CI runs `make setup test` through .ci/run. On a clean clone with an empty HOME it took 25 minutes on 8 cores
-(shared with other runs at the time) and 142.5 CPU-minutes of user time plus 0.8 of system time, against a
-budget of about 150. Most of it is the ten extracted rect runs (about 9 CPU-minutes each) and three sets of 20
-offset samples (the two offset rows and the comparator fault).
+CI runs `make setup test` through .ci/run. On a clean clone with an empty HOME it took 21 minutes on 8 cores,
+125.4 CPU-minutes of user time and 0.8 of system time, against a budget of about 150. It ended with SIGNOFF PASS
+for signoff/active_diode.toml and SIGNOFF OPEN for signoff/vigrect.toml, every open item being listed. Most of the
+time is the ten extracted rect runs (about 8 CPU-minutes each) and three sets of 20 offset samples (the two
+offset rows and the comparator fault).
 
 ## Layout of the project
 
