@@ -80,7 +80,8 @@ XMQ OX VF QM VCTL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 * push-pull stage
 * MPN against a 4 uA MPP puts the OA threshold near 0.57 V, above the floor. 3 um
 * rather than 8: its gate was half of OA's capacitance, and OA falls on a few uA at
-* the reset. The switch-off came 1.4 ns earlier at every corner.
+* the reset. The switch-off came 1.3 to 1.5 ns earlier at tt, ss_cold and ff_hot
+* (rect, schematic with its former wire loads).
 XMPN OP OA GND GND sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPP OP GA VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
