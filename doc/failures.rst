@@ -265,3 +265,14 @@ but the same extra offset at high VCTL put the lead at ff_hot and 1.8 V peak to 
 device to 1.986 V (rect, extracted, ``signoff sim`` at each corner). It was not kept. The compensating offset must grow as VCTL falls much more steeply than the present
 return path (MQ, MQL) makes it, and that path costs static current at high VCTL unless it is switched with OFS.
 This row is listed as unmet with its figure.
+
+Set reading on the switch current step
+--------------------------------------
+
+With the offset bench's maximum step raised from 0.2 to 1 ns (to save CPU time), the set offset of some samples
+moved by up to 2.2 mV (sample 10 at tt: 3.2 against 5.4 mV). At VCTL 1.6 V the latch sets and the switch starts
+to conduct while OUT is still below half supply, and its current through the bench's 1 Ohm sources lifts
+IN - VOUT by up to 9 mV just where OUT crosses. The reading depended on where the time steps fell on that step.
+The set figure is now read 2 ns before the crossing and moved on by the ramp, as the reset figure already was.
+Both step sizes then give the same 20 readings within 0.05 mV (offset bench, extracted, ``signoff sim`` at tt
+with 20 samples, read again from the same runs), so the bench runs with 1 ns.

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import OMEGA, PERIOD, bias_run, offset_run, uneven_time
+from conftest import OMEGA, PERIOD, bias_run, edge, offset_run, uneven_time
 from vigrect import measure
 from vigrect.measure import MeasureError
 
@@ -547,6 +547,14 @@ def test_offset_of_30_mv_is_read_on_both_ramps(offset):
     set_mv, reset_mv = offset_readings(offset_run(offset, offset + 50e-3))
     assert set_mv == pytest.approx(1e3 * offset + 0.05, abs=1e-3)
     assert reset_mv == pytest.approx(1e3 * offset + 50.0 + 0.15, abs=1e-3)
+
+
+def test_offset_set_ignores_the_switch_current_step_at_the_crossing():
+    # the latch sets before OUT reaches half supply, and the switch current lifts IN by 9 mV
+    t, vin, vout, cmp, vctl, ofs, gate = offset_run(5e-3, 50e-3)
+    crossing = measure.crossings(t, cmp - 0.5 * vctl, 0.0, +1)[0]
+    vin = vin + 9e-3 * (edge(t, crossing - 0.4e-9, 0.2e-9) - edge(t, crossing + 2e-9, 0.2e-9))
+    assert measure.offset_set_mv(t, vin, vout, cmp, vctl) == pytest.approx(5.05, abs=1e-3)
 
 
 def test_offset_reset_is_read_on_gate_when_out_dips_part_way():

@@ -336,19 +336,24 @@ def lead_ns(leads):
 
 # offset
 
-def crossing_reading(t, difference, output, half, begin, end, direction, rate, settle=20e-9):
+def crossing_reading(t, difference, output, half, begin, end, direction, rate, settle=20e-9, guard=2e-9):
     """Time and IN - VOUT where the comparator output first crosses half supply in [begin, end].
 
+    IN - VOUT is read guard before the crossing and moved on by the ramp over guard.
+    Near VCTL 1.6 V the latch sets and the switch starts to conduct while OUT is still
+    below half supply, and its current through the bench's 1 Ohm sources lifts
+    IN - VOUT by up to 9 mV just at the crossing.
+
     A reading is refused when IN - VOUT moved by less than half the ramp over the
-    settle time before the crossing. That is the mark of an input clamped to VOUT
-    by the switch, and its reading would sit near zero whatever the threshold.
+    settle time before it. That is the mark of an input clamped to VOUT by the
+    switch, and its reading would sit near zero whatever the threshold.
     """
     times = crossings(t, output - half, 0.0, direction)
     times = times[(times >= begin) & (times <= end)]
     edge = "upward" if direction > 0 else "downward"
     if len(times) == 0:
         raise MeasureError(f"comparator output never crosses half supply {edge}")
-    when = float(times[0])
+    when = float(times[0]) - guard
     if when - settle < t[0]:
         raise MeasureError("comparator crossing too close to the start of the run")
     sign = 1 if direction > 0 else -1
@@ -357,7 +362,7 @@ def crossing_reading(t, difference, output, half, begin, end, direction, rate, s
         raise MeasureError(
             f"IN - VOUT stalls before the {edge} crossing (moved {1e3 * moved:.3f} mV in "
             f"{1e9 * settle:.0f} ns): input clamped")
-    return when, float(at(t, difference, when))
+    return when + guard, float(at(t, difference, when)) + sign * rate * guard
 
 
 def offset_set_mv(t, vin, vout, cmp, vctl, rate=1e5):
