@@ -8,7 +8,7 @@ import pytest
 from conftest import CASES, write_raw, write_wrdata
 from vigrect import kit
 from vigrect.netlist import deck_mosfets
-from vigrect.raw import RawError, canonical, read_raw, read_raw_plots, read_wrdata
+from vigrect.raw import RawError, canonical, read_raw, read_wrdata
 
 NAMES = ["time", "v(acp)", "v(xdut.xada.gate)", "i(vacp)", "i(@m.xdut.xada.xsw.xm1.msky130_fd_pr__pfet_01v8_lvt[id])"]
 
@@ -63,9 +63,10 @@ def test_raw_with_two_plots(tmp_path):
     path = tmp_path / "two.raw"
     write_raw(path, NAMES, columns(50))
     write_raw(path, NAMES[:2], columns(20)[:2], binary=False, append=True)
-    plots = read_raw_plots(path)
-    assert [len(plot) for plot in plots] == [50, 20]
     assert len(read_raw(path)) == 50
+    assert len(read_raw(path, 1)) == 20
+    with pytest.raises(RawError, match="no plot 2"):
+        read_raw(path, 2)
 
 
 def test_raw_missing_file(tmp_path):
@@ -127,7 +128,7 @@ def test_raw_garbled_ascii_value(tmp_path):
     start = lines.index("Values:")
     lines[start + 9] = "\t1.0e-0x3"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(RawError, match="bad value"):
+    with pytest.raises(RawError, match="convert"):
         read_raw(path)
 
 
@@ -136,7 +137,7 @@ def test_raw_trailing_garbage(tmp_path):
     write_raw(path, NAMES, columns())
     with open(path, "ab") as stream:
         stream.write(b"garbage")
-    with pytest.raises(RawError, match="Title"):
+    with pytest.raises(RawError, match="after the data"):
         read_raw(path)
 
 

@@ -3,6 +3,7 @@
 import re
 
 import numpy as np
+from spicelib import RawRead
 
 
 class RawError(ValueError):
@@ -65,119 +66,70 @@ class Waves:
 
 # raw files
 
-def _header(blob, start, source):
+def _check_layout(blob, source):
+    """Refuse a header whose variable list disagrees with its counts, or a binary file of the
+    wrong length. spicelib reads such files without complaint and shifts the columns."""
+    binary = blob.find(b"\nBinary:\n")
+    values = blob.find(b"\nValues:\n")
+    ends = [end for end in (binary, values) if end >= 0]
+    if not blob.startswith(b"Title:") or not ends:
+        raise RawError(f"{source}: no raw file header")
+    header = blob[:min(ends)].decode("ascii", "replace").splitlines()
     fields = {}
-    names = []
-    position = start
-    while True:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise RawError(f"{source}: header ends before the data")
-        line = blob[position:end].decode("ascii", errors="replace").rstrip("\r")
-        position = end + 1
-        if line.strip() in ("Binary:", "Values:"):
-            return fields, names, line.strip(), position
-        if line.startswith("\t") or line.startswith(" "):
-            if "variables" not in fields:
-                raise RawError(f"{source}: stray line in header: {line.strip()}")
-            parts = line.split()
-            if len(parts) < 3 or parts[0] != str(len(names)):
-                raise RawError(f"{source}: bad variable line: {line.strip()}")
-            names.append(parts[1])
-            continue
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise RawError(f"{source}: bad header line: {line.strip()}")
-        fields[key.strip().lower()] = value.strip()
-
-
-def _count(fields, key, source):
+    listed = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            words = line.split()
+            if len(words) < 3 or words[0] != str(len(listed)):
+                raise RawError(f"{source}: garbled variable line '{line.strip()}'")
+            listed.append(words[1])
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
     try:
-        count = int(fields[key])
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
     except (KeyError, ValueError):
-        raise RawError(f"{source}: header has no valid '{key}'") from None
-    if count <= 0:
-        raise RawError(f"{source}: '{key}' is {count}")
-    return count
+        raise RawError(f"{source}: header without its variable and point counts") from None
+    if count != len(listed):
+        raise RawError(f"{source}: {count} variables announced, {len(listed)} listed")
+    if "complex" in fields.get("flags", ""):
+        raise RawError(f"{source}: complex data")
+    if binary == min(ends) and blob.count(b"Title:") == 1:
+        size = binary + len(b"\nBinary:\n") + 8 * count * points
+        if len(blob) < size:
+            raise RawError(f"{source}: cut short ({len(blob)} of {size} bytes)")
+        if len(blob) > size:
+            raise RawError(f"{source}: {len(blob) - size} bytes after the data")
 
 
-def _ascii_values(blob, position, variables, points, source):
-    data = np.empty((points, variables))
-    row = 0
-    index = 0
-    while row < points:
-        if position >= len(blob):
-            raise RawError(f"{source}: {row} of {points} points")
-        end = blob.find(b"\n", position)
-        end = len(blob) if end < 0 else end
-        line = blob[position:end].decode("ascii", errors="replace")
-        position = end + 1
-        words = line.split()
-        if not words:
-            continue
-        if index == 0:
-            if len(words) != 2 or words[0] != str(row):
-                raise RawError(f"{source}: bad value line for point {row}: {line.strip()}")
-            words = words[1:]
-        elif len(words) != 1:
-            raise RawError(f"{source}: bad value line for point {row}: {line.strip()}")
-        try:
-            data[row, index] = float(words[0])
-        except ValueError:
-            raise RawError(f"{source}: bad value at point {row}: {words[0]}") from None
-        index += 1
-        if index == variables:
-            index = 0
-            row += 1
-    return data, min(position, len(blob))
-
-
-def _plot(blob, start, source):
-    fields, names, kind, position = _header(blob, start, source)
-    if "complex" in fields.get("flags", "real").lower():
-        raise RawError(f"{source}: complex data is not read")
-    variables = _count(fields, "no. variables", source)
-    points = _count(fields, "no. points", source)
-    if len(names) != variables:
-        raise RawError(f"{source}: {len(names)} variables listed of {variables}")
-    if kind == "Binary:":
-        size = variables * points * 8
-        if len(blob) - position < size:
-            raise RawError(f"{source}: binary data is cut short")
-        data = np.frombuffer(blob, dtype="<f8", count=variables * points, offset=position)
-        data = data.reshape(points, variables)
-        end = position + size
-    else:
-        data, end = _ascii_values(blob, position, variables, points, source)
-    columns = [data[:, k].copy() for k in range(variables)]
-    return Waves(names, columns, source, fields.get("plotname", "")), end
-
-
-def read_raw_plots(path):
-    """Every plot of an ngspice raw file, binary or ASCII, real data only."""
+def read_raw(path, plot=0):
+    """One plot of an ngspice raw file, binary or ASCII, read with spicelib (real data only)."""
     source = str(path)
     with open(path, "rb") as stream:
-        blob = stream.read()
-    plots = []
-    position = 0
-    while position < len(blob):
-        if not blob[position:].strip():
-            break
-        if not blob.startswith(b"Title:", position):
-            raise RawError(f"{source}: expected 'Title:' at byte {position}")
-        waves, position = _plot(blob, position, source)
-        plots.append(waves)
-    if not plots:
+        _check_layout(stream.read(), source)
+    try:
+        raw = RawRead(source, traces_to_read="*", dialect="ngspice", verbose=False)
+        if plot >= raw.get_nr_plots():
+            raise RawError(f"{source}: no plot {plot}")
+        reader = raw.plots[plot]
+        names = reader.get_trace_names()
+        columns = [np.asarray(reader.get_trace(name).get_wave(), dtype=float) for name in names]
+        title = raw.get_plot_names()[plot]
+    except RawError:
+        raise
+    except Exception as error:
+        raise RawError(f"{source}: {' '.join(str(error).split())}") from None
+    if not names or not len(columns[0]):
         raise RawError(f"{source}: empty file")
-    return plots
+    return Waves(names, columns, source, title)
 
 
-def read_raw(path):
-    """First plot of an ngspice raw file."""
-    return read_raw_plots(path)[0]
-
-
-# wrdata tables
+# wrdata tables: spicelib reads raw files only, and the offset and bias benches write
+# these tables with wrdata
 
 def read_wrdata(path):
     """Table written by wrdata with wr_singlescale and wr_vecnames."""
