@@ -1,4 +1,4 @@
-"""Figures of the rect, offset and bias_start benches from the files their decks write."""
+"""Figures of the rect, offset, latch and bias_start benches from the files their decks write."""
 
 import math
 import os
@@ -105,6 +105,31 @@ def offset(folder):
     ]
 
 
+def latch(folder):
+    earlies, halves = [], []
+    for level in ("1v0", "1v6"):
+        waves = read_wrdata(os.path.join(folder, f"latch_{level}.dat"))
+        names = ("time", "v(in)", "v(inx)", "v(ready)", "cmp", "ofs", "gate", "v(vctl)")
+        early, cycles = measure.latch_sequence(*(waves[name] for name in names))
+        earlies.append(early)
+        halves += cycles
+    counts = [count for count, _, _, _ in halves]
+    sets = [set_ns for _, set_ns, _, _ in halves]
+    blankings = [value for _, _, values, _ in halves for value in values]
+    resets = [value for _, _, _, values in halves for value in values]
+
+    # the pulse count and blanking rows judge both extremes, printed under one name
+    return [
+        ("pulses_per_half_cycle", lambda: max(counts)),
+        ("pulses_per_half_cycle", lambda: min(counts)),
+        ("startup_pulses", lambda: max(earlies)),
+        ("blanking_ns", lambda: max(blankings)),
+        ("blanking_ns", lambda: min(blankings)),
+        ("set_to_gate_ns", lambda: max(sets)),
+        ("reset_to_gate_ns", lambda: max(resets)),
+    ]
+
+
 RAMPS = {"1us": 1e-6, "100us": 100e-6}
 
 
@@ -122,7 +147,7 @@ def bias_start(folder):
     ]
 
 
-BENCHES = {"rect": rect, "offset": offset, "bias_start": bias_start}
+BENCHES = {"rect": rect, "offset": offset, "latch": latch, "bias_start": bias_start}
 
 # rect's figures share one steady-state window, so a failed one voids them all
 WHOLE = ("rect",)
