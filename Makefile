@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables emf sim layout plots delays mismatch crossings test signoff pending clean
+.PHONY: all setup tables emf sim layout plots delays mismatch crossings sweep test signoff pending clean
 
 all: tables
 
@@ -23,9 +23,11 @@ emf: layout
 layout:
 	$(PYTHON) layout/active_diode.py --out build/gds/active_diode.gds
 
-# the layout picture in doc/, from the built GDS
+# the datasheet's pictures in doc/: the layout from the built GDS, and the curves from the runs of
+# the last `make test` (build/signoff/vigrect) and of `make sweep`
 plots: layout
 	$(PYTHON) tools/layoutplot.py build/gds/active_diode.gds --cell active_diode --out doc/layout.png
+	$(PYTHON) tools/plots.py --runs build/signoff/vigrect --sweep build/sweep --out doc
 
 # the delay budget in doc/, from rect runs on the drawn block at VCTL about 1.0 and 1.6 V. At 1.0 V
 # peak (VCTL 0.8 V) the controller does not take over, so there is no pulse to time.
@@ -63,6 +65,13 @@ crossings:
 	$(PYTHON) tools/runtable.py build/crossings/blocks --bench bias_start --figures t_start_us,iref_ua,ready_v \
 		--out doc/crossings_bias.rst --title "Corner crossings: bias reference start-up" \
 		--intro "The bias_start bench on the schematic at the corner crossings (make crossings)."
+
+# outside CI: the model over amplitude, load and carrier at the three corners, with its
+# parameters from block runs on the drawn block (CSV in build/sweep)
+sweep: layout
+	rm -rf build/sweep build/sweep_runs
+	-$(SIGNOFF) sim signoff/extra/sweep.toml sweep --out build/sweep_runs
+	@ls build/sweep/*.csv
 
 test: tables layout
 	$(PYTHON) -m pytest -q tests

@@ -276,3 +276,15 @@ IN - VOUT by up to 9 mV just where OUT crosses. The reading depended on where th
 The set figure is now read 2 ns before the crossing and moved on by the ramp, as the reset figure already was.
 Both step sizes then give the same 20 readings within 0.05 mV (offset bench, extracted, ``signoff sim`` at tt
 with 20 samples, read again from the same runs), so the bench runs with 1 ns.
+
+Stall at ss_cold from a charged output
+--------------------------------------
+
+The model bench first started its transistor run with the output charged to the model's level and the tank
+empty. At ss_cold and 1.2 V peak the output then fell from 0.99 V to about 0.8 V while the tank built up, the
+controller at that VCTL switched off late, and the reverse current held the output between 0.65 and 0.69 V with
+a PCE of 37% (model bench, extracted, ``signoff sim`` at ss_cold). The start from zero output reaches the normal
+state at 1.00 V through the start-up bridge. The same cause as the late switch-off below (the compensating offset
+does not grow enough at low VCTL) makes this second state possible, so a tag whose field drops out for a few
+cycles and returns can stay in it at the slow corner. The model bench now starts from zero below 1.35 V peak, and
+the stall is listed in signoff/pending until the switch-off at low VCTL is mended.

@@ -465,3 +465,152 @@ def farthest(values, target):
     if not values:
         raise MeasureError("no value to pick from")
     return max(values, key=lambda value: abs(value - target))
+
+
+# latch sequence
+
+def times_within(times, begin, end):
+    return times[(times >= begin) & (times < end)]
+
+
+def first_or(times, default):
+    return float(times[0]) if len(times) else default
+
+
+def latch_half_cycles(t, vin, ready, vctl):
+    """Stimulus half cycles (begin, end) once READY is up.
+
+    Each begins where IN rises through VCTL/2 and ends at the next such rise, the
+    last at the end of the run. The stimulus arms the latch before each of them.
+    """
+    t, vin, ready, vctl = series(t, vin, ready, vctl)
+    half = 0.5 * vctl
+    readies = crossings(t, ready - half, 0.0, +1)
+    if len(readies) == 0:
+        raise MeasureError("READY never rises through VCTL/2")
+    rises = crossings(t, vin - half, 0.0, +1)
+    rises = rises[rises > readies[0]]
+    if len(rises) == 0:
+        raise MeasureError("IN never rises through VCTL/2 after READY")
+    bounds = [float(rise) for rise in rises] + [float(t[-1])]
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
+def startup_pulses(t, inx, ready, gate, vctl, stop):
+    """Driver pulses before stop: GATE falls through VCTL/2, less those that follow INX.
+
+    While READY is low GATE follows INX through the start-up device, so a fall with
+    both READY and INX low is not a driver pulse.
+    """
+    t, inx, ready, gate, vctl = series(t, inx, ready, gate, vctl)
+    half = 0.5 * vctl
+    falls = crossings(t, gate - half, 0.0, -1)
+    falls = falls[falls < stop]
+    following = (at(t, ready - half, falls) < 0) & (at(t, inx - half, falls) < 0)
+    return int(np.sum(~following))
+
+
+def latch_half_cycle(t, out, ofs, gate, vctl, begin, end):
+    """Gate pulses and delays (ns) of one half cycle: count, set, blanking list, reset list.
+
+    Every edge is a crossing of VCTL/2. Set runs from the first OUT rise to the first
+    GATE fall, blanking from each GATE fall to the next OFS rise, and reset from the
+    first OUT fall after that OFS rise to the GATE rise that ends the pulse. An edge
+    that never comes reads as the end of the half cycle, and a missing start edge
+    as its beginning (the GATE fall for reset), so a latch that misbehaves reads long
+    delays rather than none.
+    """
+    t, out, ofs, gate, vctl = series(t, out, ofs, gate, vctl)
+    if not t[0] <= begin < end <= t[-1]:
+        raise MeasureError(f"half cycle {begin:.4g} to {end:.4g} s lies outside the run")
+    half = 0.5 * vctl
+    out_rises = times_within(crossings(t, out - half, 0.0, +1), begin, end)
+    out_falls = times_within(crossings(t, out - half, 0.0, -1), begin, end)
+    ofs_rises = times_within(crossings(t, ofs - half, 0.0, +1), begin, end)
+    gate_falls = times_within(crossings(t, gate - half, 0.0, -1), begin, end)
+    gate_rises = times_within(crossings(t, gate - half, 0.0, +1), begin, end)
+
+    trigger = first_or(out_rises, begin)
+    set_ns = 1e9 * (first_or(gate_falls[gate_falls >= trigger], end) - trigger)
+
+    if len(gate_falls) == 0:
+        whole = 1e9 * (end - begin)
+        return 0, set_ns, [whole], [whole]
+
+    blankings, resets = [], []
+    for fall in gate_falls:
+        rise = first_or(gate_rises[gate_rises > fall], end)
+        ofs_rise = first_or(ofs_rises[ofs_rises > fall], end)
+        blankings.append(1e9 * (ofs_rise - fall))
+        cause = first_or(out_falls[(out_falls > ofs_rise) & (out_falls <= rise)], fall)
+        resets.append(1e9 * (rise - cause))
+    return len(gate_falls), set_ns, blankings, resets
+
+
+def latch_sequence(t, vin, inx, ready, out, ofs, gate, vctl):
+    """Driver pulses before the first armed half cycle, and each half cycle's pulses and delays."""
+    halves = latch_half_cycles(t, vin, ready, vctl)
+    early = startup_pulses(t, inx, ready, gate, vctl, halves[0][0])
+    return early, [latch_half_cycle(t, out, ofs, gate, vctl, begin, end) for begin, end in halves]
+
+
+# controller timing
+
+def ramp_at_gate_mv(t, difference, gate, vctl, begin, end, sign, guard, fit):
+    """Slope (V/s) and IN - VOUT (mV) of an input ramp where GATE first crosses VCTL/2.
+
+    sign is +1 for a rising input, which sets the latch and pulls GATE down, and -1
+    for a falling input, which resets it and lets GATE rise. The ramp is fitted over
+    fit seconds ending guard before the crossing and extrapolated to it, because the
+    switch current through the bench's source resistances bends IN - VOUT as soon as
+    the gate moves. The value is the ramp's own level at the crossing, so the edge's
+    delay after IN = VOUT is the value over the slope.
+    """
+    t, difference, gate, vctl = series(t, difference, gate, vctl)
+    edge = "falls" if sign > 0 else "rises"
+    times = crossings(t, gate - 0.5 * vctl, 0.0, -sign)
+    times = times[(times >= begin) & (times <= end)]
+    if len(times) == 0:
+        raise MeasureError(
+            f"GATE never {edge} through half supply between {begin * 1e6:.4f} and {end * 1e6:.4f} us")
+    when = float(times[0])
+    stop = when - guard
+    start = stop - fit
+    if start < begin:
+        raise MeasureError(f"GATE {edge} at {when * 1e6:.4f} us, too soon after the ramp starts to fit it")
+    fit_times, (fit_values,) = span(t, [difference], start, stop)
+    slope, offset = np.polyfit(fit_times - stop, fit_values, 1)
+    if not sign * slope > 0:
+        raise MeasureError(f"IN - VOUT does not {'rise' if sign > 0 else 'fall'} before GATE {edge}")
+    worst = float(np.max(np.abs(fit_values - (offset + slope * (fit_times - stop)))))
+    if worst > 0.1 * abs(slope) * fit:
+        raise MeasureError(
+            f"IN - VOUT is no straight ramp before GATE {edge} at {when * 1e6:.4f} us "
+            f"(off the line by {1e3 * worst:.3f} mV)")
+    return float(slope), 1e3 * float(offset + slope * guard)
+
+
+def blanking_ns(t, gate, ofs, vctl, begin, end):
+    """Time from GATE falling through VCTL/2 to OFS rising through it, for the first pulse in [begin, end]."""
+    t, gate, ofs, vctl = series(t, gate, ofs, vctl)
+    falls = crossings(t, gate - 0.5 * vctl, 0.0, -1)
+    falls = falls[(falls >= begin) & (falls <= end)]
+    if len(falls) == 0:
+        raise MeasureError(
+            f"GATE never falls through half supply between {begin * 1e6:.4f} and {end * 1e6:.4f} us")
+    fall = float(falls[0])
+    rises = crossings(t, gate - 0.5 * vctl, 0.0, +1)
+    later = rises[rises > fall]
+    back = float(later[0]) if len(later) else t[-1]
+    ups = crossings(t, ofs - 0.5 * vctl, 0.0, +1)
+    ups = ups[(ups > fall) & (ups <= back)]
+    if len(ups) == 0:
+        raise MeasureError(f"OFS does not rise while GATE is low after {fall * 1e6:.4f} us")
+    return 1e9 * (float(ups[0]) - fall)
+
+
+def excess_charge(t, current, baseline, start, stop):
+    """Charge of current above a constant baseline over [start, stop], in C."""
+    t, current = series(t, current)
+    times, (values,) = span(t, [current], start, stop)
+    return integral(times, values - baseline)

@@ -2,10 +2,9 @@
 
 import os
 import re
-import subprocess
 import sys
 
-from vigrect import post
+from vigrect import ngspice, post
 from vigrect.netlist import NetlistError, mosfets, parse, read_lines
 from vigrect.post import probe, switches
 
@@ -74,15 +73,7 @@ def bench_text(folder, header, netlist, vpk):
 
 
 def run(folder, header, netlist, vpk):
-    with open(os.path.join(folder, "run.sp"), "w") as stream:
-        stream.write(bench_text(folder, header, netlist, vpk))
-    raw = os.path.join(folder, "rect.raw")
-    if os.path.exists(raw):
-        os.remove(raw)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or not os.path.exists(raw):
-        raise RuntimeError(f"ngspice failed in {folder} (exit {done.returncode}), see run.log")
+    ngspice.run(folder, "run.sp", bench_text(folder, header, netlist, vpk), "rect.raw")
 
 
 def main():

@@ -1,0 +1,53 @@
+import pytest
+
+from test_rectbench import LEAVES, cells, header
+from vigrect import model, modelbench
+
+
+def test_precharged_deck_charges_the_output(tmp_path):
+    text = modelbench.precharged_text(header(tmp_path), cells(tmp_path, LEAVES), 1.234, "3u")
+    assert ".ic v(vout)=1.2340 v(vctl)=1.2340" in text
+    assert "tran 0.1n 3u " in text
+    assert modelbench.PRECHARGED_SAVES in text
+    assert text.index(".ic") < text.index(".control")
+
+
+def test_deck_from_zero_has_no_initial_condition(tmp_path):
+    text = modelbench.precharged_text(header(tmp_path), cells(tmp_path, LEAVES), None, "5u")
+    assert ".ic" not in text
+    assert "tran 0.1n 5u " in text
+
+
+def reading(set_mv, reset_mv, on, off, blanking_ns):
+    return {"offset_set_mv": set_mv, "offset_reset_mv": reset_mv, "on_mv": on, "off_mv": off,
+            "blanking_ns": blanking_ns}
+
+
+def test_parameters_from_readings_with_their_own_slopes():
+    tables = {"level": [0.5, 1.0, 1.5, 2.0], "switch_ohm": [100, 20, 10, 8], "nmos_ohm": [50, 5, 3, 2],
+              "leakage_a": [1e-9, 2e-9, 3e-9, 4e-9]}
+    readings = {
+        1.6: {"static_ua": 80.0, "pulse_charge_pc": 8.0,
+              "a": reading(2.0, 50.0, {1e8: 200.0, 4e7: 100.0}, {9e6: -5.0, 2.7e6: 25.0}, 1.5),
+              "b": reading(4.0, 52.0, {1e8: 200.0, 4e7: 100.0}, {9e6: -5.0, 2.7e6: 25.0}, 1.5)},
+        1.0: {"static_ua": 60.0, "pulse_charge_pc": 4.0,
+              "a": reading(3.0, 55.0, {1e8: 300.0, 4.01e7: 150.0}, {1.05e7: -20.0, 3.1e6: 20.0}, 3.0),
+              "b": reading(3.0, 55.0, {1e8: 300.0, 4.01e7: 150.0}, {1.05e7: -20.0, 3.1e6: 20.0}, 3.0)},
+    }
+    parameters = modelbench.build(tables, readings)
+    a, b = parameters.controllers
+    assert a.set_threshold(1.0) == pytest.approx(3e-3)
+    assert b.set_threshold(1.6) == pytest.approx(4e-3)
+    # (300 - 3) mV at 100 mV/ns
+    assert a.on_delay(1.0, 1e8) == pytest.approx(2.97e-9)
+    # (55 + 20) mV at 10.5 mV/ns
+    assert a.off_delay(1.0, 1.05e7) == pytest.approx(75e-3 / 1.05e7)
+    assert a.blanking_time(1.3) == pytest.approx(2.25e-9)
+    assert parameters.static(1.3) == pytest.approx(70e-6)
+    assert parameters.pulse_charge(0.5) == pytest.approx(2e-12)
+    assert parameters.switch(1.0) == pytest.approx(20)
+
+
+def test_readings_without_a_level_fail():
+    with pytest.raises((KeyError, ValueError, model.ModelError)):
+        modelbench.build({"level": [1.0], "switch_ohm": [1], "nmos_ohm": [1], "leakage_a": [0]}, {})

@@ -1,0 +1,159 @@
+"""Command benches of the model: model (against the transistors) and model_offsets (20 offset samples)."""
+
+import os
+import sys
+
+import numpy as np
+
+from vigrect import controller, devices, jitter, measure, model, ngspice
+from vigrect.raw import read_raw
+from vigrect.rectbench import TRAN, deck
+
+# The transistor run starts from the model's output level and is extended until the
+# steady-state check holds. Below 1.35 V peak it starts from zero output instead: with the
+# output precharged and the tank empty, ss_cold at 1.2 V fell into a stalled state at
+# 0.67 V (PCE 37%) that the start from zero never reaches.
+PRECHARGED_STOPS = ("3u", "4u", "5u")
+FROM_ZERO_STOPS = ("5u", "6u")
+PRECHARGE_FROM_VPK = 1.35
+PRECHARGED_SAVES = ".save v(acp) v(acn) v(vout) i(vacp) i(vload)"
+
+# VCTL levels of the block runs around the expected output, as shares of the peak. A
+# mismatch sample reads one level only, near its output, to keep 20 samples within budget.
+LEVELS = (0.78, 0.92)
+SAMPLE_LEVEL = 0.86
+
+
+def levels_for(vpk, shares=LEVELS):
+    return [round(share * vpk, 3) for share in shares]
+
+
+def parameters(folder, header, netlist, levels):
+    """The model's parameters from block runs at this corner and sample."""
+    return build(devices.run(folder, header, netlist), controller.run(folder, header, netlist, levels))
+
+
+def build(device_tables, readings):
+    levels = sorted(readings)
+    diodes = []
+    for side in ("a", "b"):
+        per_level = [readings[level][side] for level in levels]
+        diodes.append(model.Controller(
+            levels=levels,
+            set=[1e-3 * r["offset_set_mv"] for r in per_level],
+            reset=[1e-3 * r["offset_reset_mv"] for r in per_level],
+            on_slopes=[sorted(r["on_mv"]) for r in per_level],
+            on=[[1e-3 * r["on_mv"][s] for s in sorted(r["on_mv"])] for r in per_level],
+            off_slopes=[sorted(r["off_mv"]) for r in per_level],
+            off=[[1e-3 * r["off_mv"][s] for s in sorted(r["off_mv"])] for r in per_level],
+            blanking=[1e-9 * r["blanking_ns"] for r in per_level]))
+    level = device_tables["level"]
+    return model.Parameters(
+        switch=model.Table(level, device_tables["switch_ohm"]),
+        nmos=model.Table(level, device_tables["nmos_ohm"]),
+        leakage=model.Table(level, device_tables["leakage_a"]),
+        static=model.Table(levels, [1e-6 * readings[v]["static_ua"] for v in levels]),
+        # a pulse's charge swings with the supply, so the table runs through zero
+        pulse_charge=model.Table([0.0] + levels, [0.0] + [1e-12 * readings[v]["pulse_charge_pc"] for v in levels]),
+        controllers=tuple(diodes))
+
+
+# transistor run from a precharged output
+
+def precharged_text(header, netlist, vout, stop):
+    """The rect deck with the output charged to the model's level, or from zero with vout None.
+
+    C2 cannot be charged as well: the operating point shorts it through the coil, which then
+    starts with 0.18 A. The tank's build-up pulls the output down by about 12% in the first
+    cycles, so the run needs about 3 us to pass the steady-state check."""
+    text = deck(header, netlist)
+    if TRAN not in text:
+        raise RuntimeError(f"the rect deck has no '{TRAN}' line")
+    text = text.replace(TRAN, f"tran 0.1n {stop} ").replace("{saves}", PRECHARGED_SAVES)
+    if vout is not None:
+        text = text.replace("Vigrect whole rectifier, EMF stepped on from zero output",
+                            "Vigrect whole rectifier, EMF stepped on with the output precharged", 1)
+    if vout is None:
+        return text
+    return text.replace("\n.control\n", f"\n.ic v(vout)={vout:.4f} v(vctl)={vout:.4f}\n.control\n", 1)
+
+
+def transistor_pce(folder, header, netlist, vout, vpk):
+    """PCE of the whole rectifier on transistors, run until its output is steady."""
+    precharge = vpk >= PRECHARGE_FROM_VPK
+    for stop in PRECHARGED_STOPS if precharge else FROM_ZERO_STOPS:
+        text = precharged_text(header, netlist, vout if precharge else None, stop)
+        waves = read_raw(ngspice.run(folder, "precharged.sp", text, "rect.raw"))
+        t = waves["time"]
+        try:
+            measure.steady_output(t, waves["vout"])
+        except measure.MeasureError:
+            continue
+        start, stop_time = measure.window(t)
+        load_power = measure.power(t, waves["vout"], waves["i(vload)"], start, stop_time)
+        input_power = measure.power(t, waves["acp"] - waves["acn"], waves["i(vacp)"], start, stop_time)
+        return measure.pce_pct(load_power, input_power), stop
+    raise measure.MeasureError(f"transistor output not steady after {stop}s")
+
+
+# benches
+
+def environment():
+    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VPK"]))
+
+
+def model_bench():
+    folder, header, netlist, vpk = environment()
+    source = model.fixture()
+    params = parameters(folder, header, netlist, levels_for(vpk))
+    result = model.simulate(params, source, model.emf_for(vpk), 0.85 * vpk)
+    pce_model = result.figures["pce_pct"]
+    vout = result.figures["vout_v"]
+    noise_uv = jitter.input_noise_uv(folder, header, netlist, vout)
+    slope = 1e6 * result.figures["reset_slope_mv_per_ns"]
+    pce_transistor, _ = transistor_pce(folder, header, netlist, vout, vpk)
+    return [
+        ("pce_error_pp", abs(pce_model - pce_transistor)),
+        ("pce_model_pct", pce_model),
+        ("pce_transistor_pct", pce_transistor),
+        ("jitter_ps_estimate", jitter.jitter_ps(noise_uv, slope)),
+        ("vce_model_pct", result.figures["vce_pct"]),
+        ("reverse_model_pct", result.figures["reverse_pct"]),
+    ]
+
+
+def model_offsets_bench():
+    folder, header, netlist, vpk = environment()
+    source = model.fixture()
+    params = parameters(folder, header, netlist, levels_for(vpk, (SAMPLE_LEVEL,)))
+    result = model.simulate(params, source, model.emf_for(vpk), 0.85 * vpk)
+    return [
+        ("pce_pct", result.figures["pce_pct"]),
+        ("reverse_pct", result.figures["reverse_pct"]),
+        ("vce_pct", result.figures["vce_pct"]),
+    ]
+
+
+BENCHES = {"model": model_bench, "model_offsets": model_offsets_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.stderr.write(f"usage: python3 -m vigrect.modelbench {{{','.join(BENCHES)}}}\n")
+        return 1
+    try:
+        figures = BENCHES[argv[1]]()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        sys.stderr.write(f"{argv[1]}: {' '.join(str(error).split()) or type(error).__name__}\n")
+        return 1
+    for name, value in figures:
+        if not np.isfinite(value):
+            sys.stderr.write(f"{argv[1]}: {name} is {value}\n")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
