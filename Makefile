@@ -23,11 +23,13 @@ emf: layout
 layout:
 	$(PYTHON) layout/active_diode.py --out build/gds/active_diode.gds
 
-# the datasheet's pictures in doc/: the layout from the built GDS, and the curves from the runs of
-# the last `make test` (build/signoff/vigrect) and of `make sweep`
+# the datasheet's pictures and electrical table in doc/: the layout from the built GDS, the rest from
+# the runs of the last `make test` (build/signoff) and of `make sweep`
 plots: layout
 	$(PYTHON) tools/layoutplot.py build/gds/active_diode.gds --cell active_diode --out doc/layout.png
 	$(PYTHON) tools/plots.py --runs build/signoff/vigrect --sweep build/sweep --out doc
+	$(PYTHON) tools/electrical.py --runs build/signoff/vigrect --report build/signoff/active_diode/report.json \
+		--out doc/electrical.rst
 
 # the delay budget in doc/, from rect runs on the drawn block at VCTL about 1.0 and 1.6 V. At 1.0 V
 # peak (VCTL 0.8 V) the controller does not take over, so there is no pulse to time.

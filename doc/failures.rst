@@ -286,5 +286,7 @@ controller at that VCTL switched off late, and the reverse current held the outp
 a PCE of 37% (model bench, extracted, ``signoff sim`` at ss_cold). The start from zero output reaches the normal
 state at 1.00 V through the start-up bridge. The same cause as the late switch-off below (the compensating offset
 does not grow enough at low VCTL) makes this second state possible, so a tag whose field drops out for a few
-cycles and returns can stay in it at the slow corner. The model bench now starts from zero below 1.35 V peak, and
-the stall is listed in signoff/pending until the switch-off at low VCTL is mended.
+cycles and returns can stay in it at the slow corner. The model bench now charges the output 10% above the
+model's level, so that the sag ends near the normal state (75.44% against 75.47% from zero at ss_cold, 75.58%
+against 75.59% at tt, 1.2 V peak, extracted, plain ngspice runs of the bench's deck), and the stall is listed in
+signoff/pending until the switch-off at low VCTL is mended.

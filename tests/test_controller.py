@@ -164,13 +164,13 @@ def test_schedule_ramps_and_arming():
             begin, end = sections["set"]
             assert source(stimulus, f"vin{diode}", begin + controller.ARM - 1e-9) == controller.LOW
             ramp = source(stimulus, f"vin{diode}", np.array([end - 500e-9, end])) - level
-            assert ramp[1] == pytest.approx(0.035)
+            assert ramp[1] == pytest.approx(controller.SET_TO)
             assert (ramp[1] - ramp[0]) / 500e-9 == pytest.approx(1e5)
 
             begin, end = sections["reset"]
-            ramp = source(stimulus, f"vin{diode}", np.array([end - 800e-9, end])) - level
-            assert ramp[1] == pytest.approx(0.01)
-            assert (ramp[0] - ramp[1]) / 800e-9 == pytest.approx(1e5)
+            ramp = source(stimulus, f"vin{diode}", np.array([end - 400e-9, end])) - level
+            assert ramp[1] == pytest.approx(controller.RESET_TO)
+            assert (ramp[0] - ramp[1]) / 400e-9 == pytest.approx(1e5)
 
             for edge in sections["edges"]:
                 start, top = edge["on"]

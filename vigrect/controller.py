@@ -26,9 +26,12 @@ LEVEL_MOVE = 50e-9
 IDLE, STATIC = 200e-9, 100e-9
 
 # slow ramps, at the offset bench's rate
+# The spans hold the set thresholds of -7 to +16 mV and the reset thresholds of 43 to 59 mV
+# read over the 20 samples at tt and at ss_cold (model_offsets in CI), with 8 mV or more to
+# spare; the two ramps are most of the run.
 RATE = 1e5
-SET_FROM, SET_TO = -0.035, 0.035
-RESET_FROM, RESET_TO = 0.11, 0.01
+SET_FROM, SET_TO = -0.025, 0.025
+RESET_FROM, RESET_TO = 0.09, 0.02
 
 # fast edges
 # Each rising edge is followed by a falling one. Rising edges start from LOW: a quick

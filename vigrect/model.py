@@ -320,8 +320,8 @@ class Rectifier:
                 end = min(stop, due)
                 found = [(d, kind, fn) for d in self.diodes for kind, fn in self.events(d)]
                 sol = solve_ivp(self.derivative, (t, end), y, method="RK45", dense_output=True,
-                                events=[fn for _, _, fn in found] or None, rtol=1e-6,
-                                atol=[1e-8, 1e-7, 1e-7], max_step=0.5e-9)
+                                events=[fn for _, _, fn in found] or None, rtol=1e-5,
+                                atol=[1e-7, 1e-6, 1e-6], max_step=1e-9)
                 if sol.status < 0:
                     raise ModelError(f"integration failed at {t:.4g} s: {sol.message}")
                 fired = [(sol.t_events[k][0], k) for k in range(len(found)) if len(sol.t_events[k])]

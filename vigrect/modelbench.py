@@ -9,13 +9,12 @@ from vigrect import controller, devices, jitter, measure, model, ngspice
 from vigrect.raw import read_raw
 from vigrect.rectbench import TRAN, deck
 
-# The transistor run starts from the model's output level and is extended until the
-# steady-state check holds. Below 1.35 V peak it starts from zero output instead: with the
-# output precharged and the tank empty, ss_cold at 1.2 V fell into a stalled state at
-# 0.67 V (PCE 37%) that the start from zero never reaches.
+# The transistor run starts with the output 10% above the model's level and is extended until
+# the steady-state check holds. The tank starts empty and its build-up takes back about 12% of
+# the output. Charged to the model's level itself, ss_cold at 1.2 V sagged into a stalled state
+# at 0.67 V (PCE 37%) that the start from zero never reaches.
 PRECHARGED_STOPS = ("3u", "4u", "5u")
-FROM_ZERO_STOPS = ("5u", "6u")
-PRECHARGE_FROM_VPK = 1.35
+PRECHARGE = 1.1
 PRECHARGED_SAVES = ".save v(acp) v(acn) v(vout) i(vacp) i(vload)"
 
 # VCTL levels of the block runs around the expected output, as shares of the peak. A
@@ -61,11 +60,10 @@ def build(device_tables, readings):
 # transistor run from a precharged output
 
 def precharged_text(header, netlist, vout, stop):
-    """The rect deck with the output charged to the model's level, or from zero with vout None.
+    """The rect deck with the output charged to vout, or from zero with vout None.
 
     C2 cannot be charged as well: the operating point shorts it through the coil, which then
-    starts with 0.18 A. The tank's build-up pulls the output down by about 12% in the first
-    cycles, so the run needs about 3 us to pass the steady-state check."""
+    starts with 0.18 A."""
     text = deck(header, netlist)
     if TRAN not in text:
         raise RuntimeError(f"the rect deck has no '{TRAN}' line")
@@ -78,11 +76,10 @@ def precharged_text(header, netlist, vout, stop):
     return text.replace("\n.control\n", f"\n.ic v(vout)={vout:.4f} v(vctl)={vout:.4f}\n.control\n", 1)
 
 
-def transistor_pce(folder, header, netlist, vout, vpk):
+def transistor_pce(folder, header, netlist, vout):
     """PCE of the whole rectifier on transistors, run until its output is steady."""
-    precharge = vpk >= PRECHARGE_FROM_VPK
-    for stop in PRECHARGED_STOPS if precharge else FROM_ZERO_STOPS:
-        text = precharged_text(header, netlist, vout if precharge else None, stop)
+    for stop in PRECHARGED_STOPS:
+        text = precharged_text(header, netlist, PRECHARGE * vout, stop)
         waves = read_raw(ngspice.run(folder, "precharged.sp", text, "rect.raw"))
         t = waves["time"]
         try:
@@ -112,7 +109,7 @@ def model_bench():
     vout = result.figures["vout_v"]
     noise_uv = jitter.input_noise_uv(folder, header, netlist, vout)
     slope = 1e6 * result.figures["reset_slope_mv_per_ns"]
-    pce_transistor, _ = transistor_pce(folder, header, netlist, vout, vpk)
+    pce_transistor, _ = transistor_pce(folder, header, netlist, vout)
     return [
         ("pce_error_pp", abs(pce_model - pce_transistor)),
         ("pce_model_pct", pce_model),
