@@ -9,7 +9,7 @@ from vigrect import model, modelbench
 PEAKS = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
 LOADS = (500.0, 750.0, 1000.0, 1500.0, 2000.0)
 CARRIERS = (6.78e6, 9.04e6, 11.3e6, 13.56e6)
-LEVELS = (0.75, 1.0, 1.3, 1.6)
+LEVELS = (0.9, 1.1, 1.35, 1.6)
 FIELDS = ("source", "corner", "sweep", "vpk_set_v", "load_ohm", "carrier_mhz", "emf_v", "vpk_measured_v",
           "vout_v", "vce_pct", "pce_pct", "reverse_pct", "controller_uw")
 
