@@ -85,6 +85,30 @@ of the switching path is in doc/timing.rst.
 What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`. The design's
 failures and fixes are in doc/failures.rst, and the plan's review in doc/design_review.rst.
 
+## Model
+
+vigrect/model.py is a time-domain model of the rectifier: the coil and C2 as the source, the switches and the
+NMOS pair as resistances against their gate drive, the load, and each active diode's controller as a set
+threshold, an on delay against the input slope, a blanking time, a reset threshold and an off delay against
+the slope, with the controller's current against VOUT and the off switch's leakage. scipy's solve_ivp
+integrates it with events at the switch edges, and its waveforms go through the same measurement code as the
+transistor runs. Its parameters come from block runs inside each bench run, at that run's corner and sample,
+on the extracted active diode: a DC sweep of the switch and the NMOS pair (vigrect/devices.py), and one
+transient of two active diodes that reads both comparators' offsets on the offset bench's slow ramps, the gate
+edges on fast ramps, blanking and the supply charge per pulse (vigrect/controller.py).
+
+| bench | what it runs | prints |
+|---|---|---|
+| model | block runs, the model, a `.noise` run of the comparator at its switch-off trip point, and the whole rectifier on transistors from an output charged 10% above the model's level until its output is steady | pce_error_pp, pce_model_pct, pce_transistor_pct, jitter_ps_estimate |
+| model_offsets | block runs in one mismatch sample, then the model with that sample's two comparators | pce_pct, reverse_pct, vce_pct |
+| latch | one extracted active diode walked through start-up, arming, set, blanking, reset and lock, at VCTL 1.0 and 1.6 V | pulses per half cycle, start-up pulses, blanking, OUT-to-GATE delays |
+
+The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
+input noise from `.noise` divided by the input slope at switch-off. `make sweep` runs the model over amplitude,
+load and carrier (coil retuned) at the three corners into build/sweep/*.csv, and `make plots` draws the
+datasheet's curves and writes its electrical table from the last `make test` and `make sweep`
+(doc/datasheet.rst).
+
 ## Layout
 
 The active diode is drawn by layout/active_diode.py (gdstk) from one cell each for the switch, the comparator and
@@ -136,8 +160,8 @@ offset rows and the comparator fault).
 | circuit/ | one SPICE subcircuit a block |
 | layout/ | the gdstk layout of the active diode |
 | benches/ | ngspice testbenches, the coil fixture and the generated EMF table |
-| vigrect/ | measurement code used by the benches' post scripts |
-| tools/ | table sweep, EMF search, run tables, delay budget and layout picture |
+| vigrect/ | measurement code, the command benches, the model and its block runs |
+| tools/ | table sweep, EMF search, run tables, delay budget, datasheet plots and electrical table |
 | tests/ | pytest tests of the measurement code; inputs written here in tests/cases/ |
 | signoff/ | sign-off configurations (the rectifier, the drawn active diode), locked limits, the pending list, and the corner crossings in extra/ |
 | doc/ | design review, design failures, plots |
