@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables emf sim layout plots delays mismatch crossings sweep test signoff pending clean
+.PHONY: all setup tables emf sim layout plots delays mismatch mismatch_drawn crossings sweep test signoff pending clean
 
 all: tables
 
@@ -51,6 +51,17 @@ mismatch:
 		--figures reverse_pct,lead_ns,vce_pct,pce_pct,pulses_per_half_cycle --out doc/mismatch.rst \
 		--title "Whole-rectifier mismatch" \
 		--intro "The rect bench on the schematic (no wire loads, since the drawn block carries its own), 20 fixed-seed mismatch samples at tt and at ss_cold, 1.2 V peak (make mismatch). The first run of each set is the nominal one. The schematic switches off about 3 ns earlier at ss_cold than the extracted block, which misses the reverse-charge row there without mismatch (signoff/pending)."
+
+# outside CI: the same on the extracted active diode, the transistor check of the model's
+# model_offsets_reverse_ss row (about 100 CPU-minutes)
+mismatch_drawn: layout
+	rm -rf build/mismatch_drawn
+	-$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.2 --samples 20 --out build/mismatch_drawn/tt
+	-$(SIGNOFF) sim signoff/vigrect.toml rect --corner ss_cold --at vpk=1.2 --samples 20 --out build/mismatch_drawn/ss_cold
+	$(PYTHON) tools/runtable.py build/mismatch_drawn/tt build/mismatch_drawn/ss_cold --bench rect --summary \
+		--figures reverse_pct,lead_ns,vce_pct,pce_pct,pulses_per_half_cycle --out doc/mismatch_drawn.rst \
+		--title "Whole-rectifier mismatch, extracted active diode" \
+		--intro "The rect bench with the active diode drawn and extracted (capacitance only) in both positions, 20 fixed-seed mismatch samples at tt and at ss_cold, 1.2 V peak (make mismatch_drawn). The first run of each set is the nominal one. This is the transistor check of the model's reverse charge with the comparators' offsets at ss_cold (model_offsets_reverse_ss)."
 
 # outside CI: each block's shortest bench at the corner crossings (about 40 CPU-minutes)
 crossings:

@@ -85,8 +85,14 @@ specification's 75% PCE at 1.8 V and 80% VCE at 1.2 V.
 
 .. image:: efficiency.png
 
-PCE against load and against carrier frequency, from the model (``make sweep``). At lower carriers the coil is
-retuned with the same Q, and the EMF is that of the 1.5 V peak.
+PCE against load and against carrier frequency, from the model (``make sweep``, parameters from block runs on
+the extraction at each corner). Each point's EMF is set so that the loaded peak is 1.5 V, following the
+operating branch out from 1 kOhm and 13.56 MHz; at lower carriers the coil is retuned with the same Q and C2.
+PCE falls with lighter loads because the controller's power is a larger share of the load's. Held at the EMF of
+the 1 kOhm fixture instead, 2 kOhm would lift the output to 2.2 V, past the devices' rating: the IP has no
+limiter, so a tag with a light load needs one. build/sweep/CORNER.csv also holds the model over the input peak
+from 1.0 to 1.8 V; its points below 1.2 V use the controller's parameters of VCTL 0.9 V, and the transistors do
+not run at 1.0 V, so they are not characteristics.
 
 .. image:: sweeps.png
 
@@ -116,5 +122,6 @@ Known limits
 At ss_cold and 1.2 V peak the switch turns off about 3 ns after its current's zero, because at VCTL 1.0 V the
 comparator and latch are slow and the compensating offset does not grow to match. Reverse charge there is above
 the 2% limit and VCE just below 80%. The same cause gives the rectifier a second, stalled state at that corner:
-started with the output charged and the tank empty, it settles near 0.67 V (doc/failures.rst). At 1.0 V peak
+started with the output charged and the tank empty, it settles near 0.67 V, and with mismatch 5 of 20 samples
+settle there even from zero output (extracted, ``make mismatch_drawn``; doc/failures.rst). At 1.0 V peak
 and tt the controller does not take over from the start-up bridge. doc/failures.rst records the attempts.

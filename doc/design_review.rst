@@ -43,7 +43,7 @@ schematic) at the corner named, from ``signoff run signoff/vigrect.toml`` unless
      - serious
      - IN and VOUT are each driven through 1 Ohm. The set figure is read where the comparator output crosses
        VCTL/2, and the reset figure on a falling ramp after set and blanking.
-     - offset bench and the row comparator_offset, both on the extraction. All 20 samples read: -4.2 to
+     - offset bench and the row comparator_offset, both on the extraction. All 20 samples read: -5.0 to
        +9.2 mV at tt. The reset is read on GATE, and reads at ss_cold and ff_hot too (nominal: set +8.2 and
        +2.7 mV, Vc 44 and 57 mV). The comparator fault reads about 57 mV; a test checks a 30 mV offset on both
        ramps, and the clamped-waveform test refuses a clamped input.
@@ -64,8 +64,13 @@ schematic) at the corner named, from ``signoff run signoff/vigrect.toml`` unless
        most 3 mV. The model prints reverse charge over the 20 samples.
      - lead_ns in rect; ``make mismatch`` on the schematic (doc/mismatch.rst): at 1.2 V the lead spans 0.78 to
        1.65 ns at tt and -1.19 to -0.07 ns at ss_cold over the 20 samples, and reverse charge stays at most
-       0.11%. On the extraction ss_cold at 1.2 V already misses the 2% row without mismatch (4.96%, listed). model_offsets.reverse_pct needs
-       the model, which is not built yet.
+       0.11%. On the extraction ss_cold at 1.2 V already misses the 2% row without mismatch (4.96%, listed). The
+       model_offsets bench reads both comparators' offsets on the extraction in each of the 20 samples and gives
+       the model's reverse charge with them: 0.002 to 0.51% at tt and 1.5 V peak (row model_offsets_reverse,
+       met), and 8.4 to 13.6% at ss_cold and 1.2 V peak (row model_offsets_reverse_ss, listed). Its transistor
+       check, ``make mismatch_drawn`` on the extraction at 1.2 V peak: at tt every sample settles with at most
+       0.51% reverse charge and a lead of -1.69 to -0.19 ns; at ss_cold 5 of 20 samples stall at 0.65 to
+       0.67 V, one is not steady, and the other 14 have 2.7 to 6.5% (listed).
    * - 6
      - ss_cold at 1.2 V with a 3 ns switch-on delay. IN keeps rising at 75 to 110 mV/ns until the switch
        closes, an overshoot of 0.28 to 0.35 V.
@@ -116,8 +121,7 @@ Second review: the drawn active diode, faults, model and CI time
 ================================================================
 
 One more reviewer read the specification, the plan, the landed circuits and benches, and the plan of the next
-work, by reading only. The findings and their fixes are below. The model rows (the model and its runs) are not
-built yet, so finding 13 is covered only for the parts that exist.
+work, by reading only. The findings and their fixes are below.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +153,14 @@ built yet, so finding 13 is covered only for the parts that exist.
      - serious
      - A budget of about 150 CPU-minutes for the whole of .ci/run: the rect transient cut from 8 to 5 us at
        1.0 and 1.2 V peak and to 4 us above (no figure moved by more than 0.03 points on the extraction), the
-       offset bench cut from 4.6 to 3.3 us.
-     - .ci/run on a clean clone, timed with ``time``: 125.4 CPU-minutes of user time and 0.8 of system time, 21 minutes on 8 cores. The model's runs are not built yet, so they are not in that figure.
+       offset bench cut from 4.6 to 3.3 us and its largest step raised to 1 ns. The model bench's transistor
+       runs start from an output charged 10% above the model's level and stop once the output is steady, and
+       each model_offsets sample reads its controller at one VCTL.
+     - .ci/run on a clean clone with an empty HOME, timed with ``time``, model and latch benches included:
+       63.4 CPU-minutes of user time and 0.8 of system time, 9 minutes 45 seconds on 8 cores. An earlier run of
+       the model's first version took 210.8 CPU-minutes on this machine, a difference only partly explained by
+       the cuts made since (about 25 CPU-minutes), so the budget holds here with room for a host up to about
+       twice as slow.
    * - 14
      - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the
        switch may come out as one device a finger.

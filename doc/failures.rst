@@ -290,3 +290,29 @@ cycles and returns can stay in it at the slow corner. The model bench now charge
 model's level, so that the sag ends near the normal state (75.44% against 75.47% from zero at ss_cold, 75.58%
 against 75.59% at tt, 1.2 V peak, extracted, plain ngspice runs of the bench's deck), and the stall is listed in
 signoff/pending until the switch-off at low VCTL is mended.
+
+Sweep points outside the operating range, and on the stalled branch
+-------------------------------------------------------------------
+
+The model sweep first held the EMF of the 1 kOhm fixture's 1.5 V peak over load and carrier. At 1.5 and 2 kOhm
+the output then rose to 1.8 and 2.2 V, past the devices' 1.95 V rating, and at 6.78 MHz the peak fell to 0.92 V,
+below the 1.03 V where the transistor controller still runs, so those PCE points described no usable state
+(``make sweep``, model, parameters from the extracted block). With each point's EMF found for a 1.5 V loaded
+peak, starting from the 1 kOhm EMF, the point at 500 Ohm and ss_cold was accepted at a 1.506 V peak with VOUT at
+0.76 V, 53% PCE and 6.8% reverse charge: the model's form of the stall above. The same model at 0.70 V EMF gives
+a 1.48 V peak with VOUT at 1.18 V and 81% PCE (plain model runs with the ss_cold block parameters). The sweep now
+follows the operating branch outward from the nominal fixture, each point starting from the EMFs of its
+neighbours carried on in a straight line in conductance or period.
+
+Stall from zero output under mismatch at ss_cold
+------------------------------------------------
+
+The rect bench on the extracted active diode with 20 fixed-seed mismatch samples at ss_cold and 1.2 V peak
+(``make mismatch_drawn``, doc/mismatch_drawn.rst) starts every sample from zero output. Samples 7, 9, 12, 17 and
+20 settle at 0.65 to 0.67 V instead of about 1.0 V, and sample 14 is not steady by the end of the run (0.996 then
+0.998 V); the bench reports no figure for them. The 14 that settle have 2.7 to 6.5% reverse charge, all over the
+2% row, and switch off 2.6 to 4.1 ns after the current's zero. On the schematic the same 20 samples all met the
+rows (doc/mismatch.rst); the extraction's later switch-off at low VCTL turns the stalled state of the entry
+above into one that a cold start can reach. The cause is the late switch-off at ss_cold and VCTL 1.0 V, which is
+not mended (signoff/pending: reverse_1v2, stall_ss_cold). At tt the same run gives at most 0.51% reverse charge
+and every sample settles.

@@ -83,15 +83,15 @@ def sweeps(sweep, out):
                                           (axes[1], "carrier", "carrier_mhz", 1.0, "carrier (MHz)")):
         for corner in CORNERS:
             points = sorted((float(row[key]) * scale, float(row["pce_pct"])) for row in rows
-                            if row["corner"] == corner and row["sweep"] == name)
+                            if row["corner"] == corner and row["sweep"] == name and row["pce_pct"])
             if points:
                 axis.plot(*zip(*points), STYLE[corner], label=corner)
         axis.set_xlabel(label)
         axis.set_ylabel("PCE (%)")
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
-    axes[0].set_title("EMF of the 1.5 V peak", fontsize=8)
-    axes[1].set_title("coil retuned, Q 20", fontsize=8)
+    axes[0].set_title("loaded peak 1.5 V", fontsize=8)
+    axes[1].set_title("loaded peak 1.5 V, coil retuned, Q 20", fontsize=8)
     finish(figure, os.path.join(out, "sweeps.png"), "model (make sweep), parameters from the extracted block")
 
 

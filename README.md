@@ -45,12 +45,20 @@ above (on the runs below, cutting 1.5 and 1.8 V from 5 to 4 us moved no figure b
 | reverse_1v8: reverse charge at 1.8 V | at most 2% | 0.27% (ss_cold) | met |
 | startup_1v2: t90 at 1.2 V | at most 10 us | 1.95 us (ss_cold) | met |
 | controller_power at 1.5 V, tt | at most 400 uW | 329 uW | met |
-| comparator_offset, 20 samples at tt | within 15 mV | -4.2 to +9.2 mV | met |
-| comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | -4.2 to +9.2 mV | met |
+| comparator_offset, 20 samples at tt | within 15 mV | -5.0 to +9.2 mV | met |
+| comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | -5.0 to +9.2 mV | met |
 | bias_startup (schematic) | at most 2 us | 0.60 us (ss_cold) | met |
 | vce_1v8_stretch | at least 90% | 89.9% (ss_cold) | missed (stretch) |
 | operation_1v0_stretch | at least 80% at 1.0 V, tt | no figure: the controller never takes over | missed (stretch) |
-| model_agreement, model_offsets | | the model is not built yet | listed |
+| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | 2.40 points (ss_cold, 1.2 V); 0.29 to 0.82 elsewhere | met |
+| model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 79.17% | met |
+| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 79.33% | met |
+| project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.51% | met |
+| project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 8.4 to 13.6% | missed, listed |
+| project: latch_pulses and latch_startup (latch bench) | one pulse a half cycle; none while READY is low | 1 and 0 at every corner | met |
+| project: latch_blanking | 1.5 to 3 ns | 1.20 (ff_hot) to 4.98 ns (ss_cold) | missed, listed |
+| project: latch_set_delay, OUT rising to GATE falling | at most 1.5 ns | 1.08 ns (ss_cold) | met |
+| project: latch_reset_delay, OUT falling to GATE rising | at most 2.0 ns | 2.71 ns (ss_cold), 2.18 ns (tt) | missed, listed |
 | project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.203, 1.505, 1.804 V met; no figure at 1.0 V | listed at 1.0 V |
 | project: largest device voltage at 1.2 and 1.8 V | at most 1.95 V | 1.848 V (ss_cold, 1.8 V) | met |
 | project: pulses per half cycle | exactly 1 | 1 at every corner and peak from 1.2 V | met |
@@ -79,7 +87,11 @@ tt and ss_cold, 1.2 V peak) and the corner crossings (doc/crossings_rect.rst, do
 doc/crossings_bias.rst: ss 70 C, ff 0 C, sf and fs) were run once on the schematic outside CI. Every sample and
 every crossing meets the locked rows there (reverse charge at most 0.12%, VCE at least 86%, PCE at 1.8 V at
 least 77.2%, largest device voltage 1.898 V), but the schematic carries no wiring and switches off about 3 ns
-earlier at ss_cold than the extracted block, so these runs do not stand in for the extraction. The delay budget
+earlier at ss_cold than the extracted block, so these runs do not stand in for the extraction. The same
+mismatch run on the extraction (`make mismatch_drawn`, doc/mismatch_drawn.rst) meets the rows at tt (reverse
+charge at most 0.51%, VCE 82.7 to 83.4%), but at ss_cold 5 of the 20 samples stall at 0.65 to 0.67 V from zero
+output, a sixth is not steady by the end of the run, and the 14 others have 2.7 to 6.5% reverse charge (listed
+in signoff/pending). The delay budget
 of the switching path is in doc/timing.rst.
 
 What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`. The design's
@@ -105,7 +117,7 @@ edges on fast ramps, blanking and the supply charge per pulse (vigrect/controlle
 
 The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
 input noise from `.noise` divided by the input slope at switch-off. `make sweep` runs the model over amplitude,
-load and carrier (coil retuned) at the three corners into build/sweep/*.csv, and `make plots` draws the
+and over load and carrier (coil retuned) at a 1.5 V loaded peak, at the three corners into build/sweep/*.csv, and `make plots` draws the
 datasheet's curves and writes its electrical table from the last `make test` and `make sweep`
 (doc/datasheet.rst).
 
@@ -132,7 +144,8 @@ make setup test     # tables, layout, pytest, signoff run on each configuration 
 ```
 
 `make layout` writes build/gds/active_diode.gds. Outside CI, `make mismatch` runs the whole rectifier with 20
-mismatch samples at tt and ss_cold, `make crossings` runs the benches at the corner crossings, and `make delays`
+mismatch samples at tt and ss_cold on the schematic and `make mismatch_drawn` the same on the extracted active
+diode, `make sweep` runs the model over amplitude, load and carrier, `make crossings` runs the benches at the corner crossings, and `make delays`
 writes the delay budget of the switching path into doc/timing.rst.
 
 `make tables` sweeps the gm/ID, switch and inverter-delay tables from the kit into `build/tables/`, which the
@@ -147,11 +160,26 @@ The project needs `signoff`, its sign-off tool (`signoff help`). It runs the ben
 means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or
 not built yet; `make test` prints it.
 
-CI runs `make setup test` through .ci/run. On a clean clone with an empty HOME it took 21 minutes on 8 cores,
-125.4 CPU-minutes of user time and 0.8 of system time, against a budget of about 150. It ended with SIGNOFF PASS
-for signoff/active_diode.toml and SIGNOFF OPEN for signoff/vigrect.toml, every open item being listed. Most of the
-time is the ten extracted rect runs (about 8 CPU-minutes each) and three sets of 20 offset samples (the two
-offset rows and the comparator fault).
+CI runs `make setup test` through .ci/run. On a clean clone with an empty HOME it took 9 minutes 45 seconds on 8
+cores, 63.4 CPU-minutes of user time and 0.8 of system time, against a budget of about 150. It ended with
+SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN for signoff/vigrect.toml (22 of 28 items passed,
+every open item listed; 4 of 4 planted faults caught). Summed over the run folders, the ten extracted rect runs
+took 24.6 minutes, the six model runs 15.6, the 41 model_offsets runs 12.7 and the 20 offset samples 2.7. An
+earlier CI run, with the model's first version, took 30 minutes 42 seconds and 210.8 CPU-minutes on this
+machine; the model bench's cuts since then were estimated at about 25 CPU-minutes, and the rest of the
+difference is not explained (the figures of the two runs agree), so a slower or busier host may need up to three
+times the CPU time measured here.
+
+The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
+a deliberate test bug, and the run must see it fail the row named. In the run above:
+
+| fault | what it changes | caught by |
+|---|---|---|
+| comparator_input_width | comparator input device MB11 32 um wide, in schematic and layout script | comparator_offset: 47.1 to 57.7 mV over the 20 samples |
+| layout_input_finger (signoff/active_diode.toml) | the right half of MA11 drawn as one finger, in the layout script alone | LVS: W=16 in the schematic, 12 in the layout |
+| bias_startup_gate | the reference's start-up pull-down gate on GND | bias_startup: 5 to 10 us |
+| latch_arm_uncleared | the arming latch left uncleared by ON, in schematic and layout script | latch_pulses: 2 a half cycle |
+| switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 64.0% |
 
 ## Layout of the project
 
