@@ -262,9 +262,51 @@ extraction, which lowered that corner's peak from 1.28 to 1.25 V). The comparato
 down to 6 mV, and the latch and driver then take another 2.5 ns (doc/timing.rst). A wider offset sink (6 um
 instead of 4.1 um, about 15 uA) moved that corner to -0.34 ns and 0.00% reverse charge with the earlier EMF,
 but the same extra offset at high VCTL put the lead at ff_hot and 1.8 V peak to 8.1 ns, PCE there to 72.8% and a
-device to 1.986 V (rect, extracted, ``signoff sim`` at each corner). It was not kept. The compensating offset must grow as VCTL falls much more steeply than the present
-return path (MQ, MQL) makes it, and that path costs static current at high VCTL unless it is switched with OFS.
+device to 1.986 V (rect, extracted, ``signoff sim`` at each corner). It was not kept; it was the fifth recorded
+attempt on the lead. The compensating offset must grow as VCTL falls much more steeply than the present return
+path (MQ, MQL) makes it, and that path costs static current at high VCTL unless it is switched with OFS.
 This row is listed as unmet with its figure.
+
+Once the rest of the specification was built, the trade was tried four more times on a copy of the extracted
+netlist with only the widths changed (no new drawing or extraction), each point a rect bench command under signoff's ngspice
+settings (``set ngbehavior=hsa``, one thread); the unchanged copy gives the CI figures exactly. Sink and MQL are
+total widths in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ss_cold 1.2 V: reverse, VCE, lead
+     - ff_hot 1.8 V: PCE, lead
+     - Outcome
+   * - 6
+     - sink 6, MQL 10 (MQL 3.2 before)
+     - 0.33%, 80.87%, -1.31 ns
+     - 74.65%, 4.45 ns
+     - pce_1v8 missed at ff_hot
+   * - 7
+     - sink 5, MQL 6
+     - 1.78%, 80.60%, -2.04 ns
+     - 75.17%, 3.31 ns
+     - both rows met by less than 0.25 points, which the mismatch spread at ss_cold (reverse charge 2.7 to
+       6.5% around 4.96%) cannot hold
+   * - 8
+     - sink 5.5, MQL 8
+     - 0.86%, 80.77%, -1.61 ns
+     - 74.93%, 3.82 ns
+     - pce_1v8 missed at ff_hot; tt at 1.2 and 1.8 V and ss_cold at 1.5 and 1.8 V met; ff_hot 1.2 V and 1.5 V
+       run (71.5 and 73.8% PCE, no row there); tt 1.5 V not run
+   * - 9
+     - sink 6, MQL 10 or 20, a second OFS switch under the sink so that the return costs no static current
+     - no figure: not steady at 0.67 V, or current not falling at switch-off
+     - 76.32%, -1.30 ns (MQL 10); 74.75%, -4.71 ns and 14% reverse charge (MQL 20)
+     - with OFS low the sink node is left floating, the likely cause of the failure at ss_cold (not traced);
+       the return at high VCTL overshoots, as in attempt 2 on the schematic
+
+None was kept. In this topology attempts 6 to 8 trade reverse_1v2 at ss_cold against pce_1v8 at ff_hot with
+less than 0.25 points to spare on either; a next design wants an offset that tracks the comparator's
+lag by corner (for example a sink current that rises with threshold voltage) rather than by VCTL alone.
 
 Set reading on the switch current step
 --------------------------------------
@@ -299,10 +341,10 @@ the output then rose to 1.8 and 2.2 V, past the devices' 1.95 V rating, and at 6
 below the 1.03 V where the transistor controller still runs, so those PCE points described no usable state
 (``make sweep``, model, parameters from the extracted block). With each point's EMF found for a 1.5 V loaded
 peak, starting from the 1 kOhm EMF, the point at 500 Ohm and ss_cold was accepted at a 1.506 V peak with VOUT at
-0.76 V, 53% PCE and 6.8% reverse charge: the model's form of the stall above. The same model at 0.70 V EMF gives
-a 1.48 V peak with VOUT at 1.18 V and 81% PCE (plain model runs with the ss_cold block parameters). The sweep now
-follows the operating branch outward from the nominal fixture, each point starting from the EMFs of its
-neighbours carried on in a straight line in conductance or period.
+0.76 V, 53% PCE and 6.8% reverse charge: the model's form of the stall above. The sweep now follows the operating branch
+outward from the nominal fixture, each point starting from the EMFs of its neighbours carried on in a straight
+line in conductance or period, and finds the same point at 0.713 V EMF: a 1.505 V peak with VOUT at 1.20 V, 81.4%
+PCE and 1.99% reverse charge (``make sweep``).
 
 Stall from zero output under mismatch at ss_cold
 ------------------------------------------------
