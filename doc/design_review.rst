@@ -157,7 +157,7 @@ work, by reading only. The findings and their fixes are below.
        runs start from an output charged 10% above the model's level and stop once the output is steady, and
        each model_offsets sample reads its controller at one VCTL.
      - .ci/run on a clean clone with an empty HOME, timed with ``time``, model and latch benches included:
-       70.8 CPU-minutes of user time and 0.8 of system time, 10 minutes 30 seconds on 8 cores. An earlier run of
+       74.0 CPU-minutes of user time and 0.8 of system time, 11 minutes 17 seconds on 8 cores. An earlier run of
        the model's first version took 210.8 CPU-minutes on this machine, a difference only partly explained by
        the cuts made since (about 25 CPU-minutes), so the budget holds here with room for a host up to about
        twice as slow.

@@ -160,11 +160,11 @@ The project needs `signoff`, its sign-off tool (`signoff help`). It runs the ben
 means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or
 not built yet; `make test` prints it.
 
-CI runs `make setup test` through .ci/run. On a clean clone with an empty HOME it took 10 minutes 30 seconds on 8
-cores, 70.8 CPU-minutes of user time and 0.8 of system time, against a budget of about 150. It ended with
+CI runs `make setup test` through .ci/run. On a clean clone with an empty HOME it took 11 minutes 17 seconds on 8
+cores, 74.0 CPU-minutes of user time and 0.8 of system time, against a budget of about 150. It ended with
 SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN for signoff/vigrect.toml (22 of 28 items passed,
 every open item listed; 4 of 4 planted faults caught). Summed over the run folders, the ten extracted rect runs
-took 25.2 minutes, the six model runs 19.8, the 41 model_offsets runs 15.3 and the 20 offset samples 2.6. An
+took 27.1 minutes, the six model runs 18.9, the 41 model_offsets runs 15.6 and the 20 offset samples 3.1. An
 earlier CI run, with the model's first version, took 30 minutes 42 seconds and 210.8 CPU-minutes on this
 machine; the model bench's cuts since then were estimated at about 25 CPU-minutes, and the rest of the
 difference is not explained (the figures of the two runs agree), so a slower or busier host may need up to three
