@@ -150,7 +150,10 @@ writes the delay budget of the switching path into doc/timing.rst.
 
 `make tables` sweeps the gm/ID, switch and inverter-delay tables from the kit into `build/tables/`, which the
 device sizes in `circuit/` were chosen from. `make emf` finds the EMF that gives each loaded peak at tt and
-rewrites `benches/emf.spice` (5 to 15 minutes on four cores).
+rewrites `benches/emf.spice` (5 to 15 minutes on four cores). Both tools run ngspice directly, without the settings that
+the benches get under `signoff` (`ngbehavior=hsa`, one thread), so the EMF is found under other simulator
+settings than the rect bench uses; the measured peaks in CI are within 0.3% of their settings (emf rows), and
+the search has not been run again under the benches' settings.
 
 ## Sign-off
 
