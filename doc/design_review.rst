@@ -159,8 +159,8 @@ work, by reading only. The findings and their fixes are below.
      - .ci/run on a clean clone with an empty HOME, timed with ``time``, model and latch benches included:
        74.0 CPU-minutes of user time and 0.8 of system time, 11 minutes 17 seconds on 8 cores. An earlier run of
        the model's first version took 210.8 CPU-minutes on this machine, a difference only partly explained by
-       the cuts made since (about 25 CPU-minutes), so the budget holds here with room for a host up to about
-       twice as slow.
+       the cuts made since (about 25 CPU-minutes). The budget holds here with room for a host about twice as
+       slow; a host as slow as that earlier run would exceed it.
    * - 14
      - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the
        switch may come out as one device a finger.

@@ -170,8 +170,8 @@ every open item listed; 4 of 4 planted faults caught). Summed over the run folde
 took 27.1 minutes, the six model runs 18.9, the 41 model_offsets runs 15.6 and the 20 offset samples 3.1. An
 earlier CI run, with the model's first version, took 30 minutes 42 seconds and 210.8 CPU-minutes on this
 machine; the model bench's cuts since then were estimated at about 25 CPU-minutes, and the rest of the
-difference is not explained (the figures of the two runs agree), so a slower or busier host may need up to three
-times the CPU time measured here.
+difference is not explained (the figures of the two runs agree). The budget holds here with room for a host about
+twice as slow; a host as slow as that earlier run would exceed it.
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
 a deliberate test bug, and the run must see it fail the row named. In the run above:
