@@ -23,6 +23,10 @@ emf: layout
 layout:
 	$(PYTHON) layout/active_diode.py --out build/gds/active_diode.gds
 
+# the rectifier at tt and 1.5 V peak on the extracted active diode, printing its figures
+sim: layout
+	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.5 --out build/sim
+
 # the datasheet's pictures and electrical table in doc/: the layout from the built GDS, the rest from
 # the runs of the last `make test` (build/signoff) and of `make sweep`
 plots: layout
