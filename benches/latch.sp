@@ -38,7 +38,7 @@ RRDY RDYS READY 10k
 * The bench drives READY itself to walk start-up, so the reference's READY goes nowhere.
 XBS IN VOUT WELL bulk_switch
 XBIAS VCTL IBA IBB RDYREF 0 bias
-XDUT IN INX VOUT VCTL WELL IBA READY 0 active_diode
+XDUT IN INX VOUT VCTL WELL IBA READY IBA 0 active_diode
 * the other comparator's reference diode, the real load on IBB
 XLOAD IBB IBB 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

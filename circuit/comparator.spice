@@ -3,7 +3,7 @@
 * Rectifiers for Energy Harvesting and Wireless Power Transfer Systems, section 4.3.2.
 * OUT is high while IN - SENSE is above the threshold. OFS adds a sink to OA, which
 * raises the threshold by Vc as in section 4.3.3.
-.subckt comparator IN SENSE OFS OUT VCTL WELL IB GND
+.subckt comparator IN SENSE OFS OUT VCTL WELL IB VADJ GND
 
 * bias reference, fixed by the bias interface
 XMREF IB IB GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=2
@@ -70,7 +70,7 @@ XMFA VCTL VF OA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 * once VCTL is well above VF (none at 1.0 V). MQL caps that share near 2 uA.
 XMOS OA OFS OX GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMOI OX IB GND GND sky130_fd_pr__nfet_01v8_lvt w=4.1 l=2
+XMOI OX VADJ GND GND sky130_fd_pr__nfet_01v8_lvt w=4.1 l=2
 + ad=1.19 as=1.19 pd=8.78 ps=8.78
 XMQL QM GA VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1
 + ad=0.928 as=0.928 pd=6.98 ps=6.98

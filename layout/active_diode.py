@@ -32,10 +32,11 @@ TRUNKS = [
     ("VCTL", 2.0),
     ("GND", 2.0),
     ("IB", 0.8),
+    ("VADJ", 0.8),
     ("READY", 0.8),
     ("INX", 0.8),
 ]
-PORTS = ["IN", "INX", "VOUT", "VCTL", "WELL", "IB", "READY", "GND"]
+PORTS = ["IN", "INX", "VOUT", "VCTL", "WELL", "IB", "READY", "VADJ", "GND"]
 PROBES = ["OUT", "OFS", "GATE"]
 
 # comparator SENSE is tied to VCTL

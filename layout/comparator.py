@@ -157,7 +157,7 @@ def build(lib):
     d.box("met1", ring_p1_inner[0] - 0.1, 1.8, dummy_left.source[0][2], 2.2)
     d.box("met1", dummy_right.drain[0][0], 1.8, ring_p1_inner[2] + 0.1, 2.2)
 
-    # mirror row: MOI, loads OB MLB GND MLA OA MLA GND MLB OB, then GA MSA GND MREF IB
+    # mirror row: MOI on VADJ, loads OB MLB GND MLA OA MLA GND MLB OB, then GA MSA GND MREF IB
     moi = Size(4.1, 2, 2)
     mla = Size(3, 2, 2)
     mlb = Size(3, 2, 2)
@@ -178,7 +178,7 @@ def build(lib):
         x = mirror_row[-1].diff[2] + GAP
     offset_sink, loads, mirror = mirror_row
     d.implants(mirror_row, "nsdm")
-    d.join_bars(mirror_row)
+    d.join_bars([loads, mirror])
     d.to_bar(mirror, mirror.source[1])
 
     y_n1 = top_n1 - 0.44
@@ -393,7 +393,7 @@ def build(lib):
     d.via(ga_v, 2.2, "met3", "met4", "tall")
     d.box("met4", ga_v - 0.2, 2.0, top_plate[0] + 0.5, 2.4)
 
-    # pins: met2 on the west edge, OUT and OFS on met3 at the south edge
+    # pins: met2 on the west edge but IB on met3, OUT and OFS on met3 at the south edge
     west = ring_n[0] - 0.125
     pins = {}
     pins["IN"] = ("met2", d.box("met2", west, in_track[1], in_track[0] + 0.2, in_track[3]))
@@ -402,8 +402,16 @@ def build(lib):
     well_x = (ring_p1[0] + ring_p1_inner[0]) / 2
     d.via(well_x, 3.0)
     pins["WELL"] = ("met2", d.box("met2", west, 2.84, well_x, 3.16))
-    ib_pad = d.via(offset_sink.gate[0][0] + 0.33, centre(offset_sink.gate[0])[1], shape="wide")
-    pins["IB"] = ("met2", d.box("met2", west, ib_pad[1], ib_pad[0] + 0.1, ib_pad[3]))
+    vadj_pad = d.via(offset_sink.gate[0][0] + 0.33, centre(offset_sink.gate[0])[1], shape="wide")
+    pins["VADJ"] = ("met2", d.box("met2", west, vadj_pad[1], vadj_pad[0] + 0.1, vadj_pad[3]))
+
+    # IB leaves the first load finger on met3 and passes over the VADJ pin. It is raised
+    # 0.75 um so that the top cell's escapes of the two pins keep their met2 apart.
+    ib_x = loads.gate[0][0] + 0.33
+    ib_y = centre(loads.gate[0])[1]
+    d.via(ib_x, ib_y, "met1", "met3", "wide")
+    d.vwire("met3", ib_x, ib_y, ib_y + 0.75, 0.3)
+    pins["IB"] = ("met3", d.box("met3", west, ib_y + 0.6, ib_x + 0.15, ib_y + 0.9))
     gnd_x = (ring_n[0] + ring_n_inner[0]) / 2
     d.via(gnd_x, y_ox)
     pins["GND"] = ("met2", d.box("met2", west, y_ox - 0.16, gnd_x, y_ox + 0.16))

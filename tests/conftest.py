@@ -137,10 +137,11 @@ class RectRun:
     """
 
     def __init__(self, vp=1.5, v0=1.2, tau=0.2e-6, ripple=1e-3, late=0.3e-9, late_b=None,
-                 conductance=0.05, rin=600.0, rload=1e3, ictl=100e-6, edge=1e-9, cycles=40):
+                 conductance=0.05, rin=600.0, rload=1e3, ictl=100e-6, edge=1e-9, cycles=85, ready=1.2e-6):
         self.vp, self.v0, self.tau, self.ripple, self.late = vp, v0, tau, ripple, late
         self.conductance, self.rin, self.rload, self.ictl, self.edge = conductance, rin, rload, ictl, edge
         self.cycles = cycles
+        self.ready = ready
         angle = math.asin(v0 / vp)
         self.fall = angle / OMEGA
         self.rise = {"a": (math.pi - angle) / OMEGA + late,
@@ -183,6 +184,7 @@ class RectRun:
             "v(vctl)": vout,
             "v(xdut.xada.gate)": gate_a,
             "v(xdut.xadb.gate)": gate_b,
+            "v(xdut.ready)": vout * edge(t, self.ready, 2e-9),
             "v(xdut.wella)": np.maximum(acp, vout),
             "v(xdut.wellb)": np.maximum(acn, vout),
             "i(vacp)": self.vdiff(t) / self.rin,

@@ -120,9 +120,9 @@ def test_controller_delays_from_slope_readings():
     assert c.reset_threshold(1.2) == pytest.approx(55e-3)
 
 
-def parameters(late_ns=2.4, static_ua=40.0):
+def parameters(late_ns=2.4, static_ua=40.0, reset_mv=55.0):
     levels = np.linspace(0.3, 2.0, 18)
-    c = controller(off_ns=(late_ns, late_ns))
+    c = controller(off_ns=(late_ns, late_ns), reset_mv=reset_mv)
     return model.Parameters(
         switch=model.Table(levels, 9.0 / np.maximum(levels - 0.4, 0.05)),
         nmos=model.Table(levels, 1.5 / np.maximum(levels - 0.45, 0.02)),
@@ -157,3 +157,77 @@ def test_later_switch_off_gives_more_reverse_charge():
 def test_table_with_nan_fails():
     with pytest.raises(ModelError, match="NaN"):
         model.Table([1.0, 2.0], [1.0, np.nan])
+
+
+# adaptive switch-off compensation
+
+def loop(start=0.45, fine=(1e-3, 1e-3), coarse=(4e-3, 4e-3), slope=1.0, delay_ns=2.2, offset=0.0,
+         low=0.2, high=0.9):
+    return model.Loop(levels=[0.9, 1.6], reset_slope=[slope] * 2, sample_delay=[1e-9 * delay_ns] * 2,
+                      start=start, low=low, high=high, fine=fine, coarse=coarse, offset=offset)
+
+
+def test_loop_step_is_coarse_after_three_agreeing_readings():
+    adjust = loop(fine=(1e-3, 2e-3), coarse=(5e-3, 7e-3))
+    assert adjust.step(0.5, True, []) == pytest.approx(0.501)
+    assert adjust.step(0.5, True, [True]) == pytest.approx(0.501)
+    assert adjust.step(0.5, True, [True, True]) == pytest.approx(0.505)
+    assert adjust.step(0.5, False, [False, False]) == pytest.approx(0.493)
+    assert adjust.step(0.5, False, [True, True]) == pytest.approx(0.498)
+    assert adjust.step(0.5, True, [False, True]) == pytest.approx(0.501)
+
+
+def test_loop_holds_within_its_range():
+    adjust = loop(low=0.4, high=0.6)
+    assert adjust.step(0.599, True, [True, True]) == pytest.approx(0.6)
+    assert adjust.step(0.401, False, [False, False]) == pytest.approx(0.4)
+
+
+def test_loop_with_a_bad_start_or_step_fails():
+    with pytest.raises(ModelError, match="outside"):
+        loop(start=0.1)
+    with pytest.raises(ModelError, match="positive"):
+        loop(fine=(1e-3, 0.0))
+
+
+def loop_parameters(reset_mv, adjust):
+    base = parameters(late_ns=2.4, reset_mv=reset_mv)
+    base.loops = (adjust, adjust)
+    return base
+
+
+@pytest.mark.parametrize("reset_mv", [0.0, 60.0])
+def test_loop_settles_where_the_reading_changes_sign(reset_mv):
+    # With a 2.4 ns off delay a reset threshold of 0 opens the switch late and one of 60 mV
+    # early (1.2 V peak). The loop must raise VADJ and the threshold from the first and lower
+    # them from the second, and end dithering between readings of both signs.
+    source = model.fixture()
+    rectifier = model.Rectifier(loop_parameters(reset_mv, loop(slope=1.0)), source, 0.35735)
+    rectifier.run(1.0, cycles_max=200)
+    readings = rectifier.diodes[0].readings
+    assert len(readings) > 20
+    final = np.mean([vadj for _, _, vadj in readings[-10:]])
+    if reset_mv < 30:
+        assert final > 0.45 + 0.01
+    else:
+        assert final < 0.45 - 0.01
+    assert {late for _, late, _ in readings[-10:]} == {True, False}
+
+
+def test_loop_removes_the_reverse_charge_of_a_late_controller():
+    source = model.fixture()
+    fixed = model.simulate(parameters(reset_mv=0.0), source, 0.35735, 1.0).figures
+    adaptive = model.simulate(loop_parameters(0.0, loop(slope=1.0)), source, 0.35735, 1.0).figures
+    assert fixed["reverse_pct"] > 1.0
+    assert adaptive["reverse_pct"] < 0.5 * fixed["reverse_pct"]
+
+
+def test_reader_offset_moves_the_settled_point():
+    # a positive reader offset reads "late" for longer, so the loop settles with a larger VADJ
+    source = model.fixture()
+    finals = []
+    for offset in (0.0, 0.01):
+        rectifier = model.Rectifier(loop_parameters(20.0, loop(offset=offset)), source, 0.35735)
+        rectifier.run(1.0, cycles_max=200)
+        finals.append(np.mean([vadj for _, _, vadj in rectifier.diodes[0].readings[-20:]]))
+    assert finals[1] > finals[0] + 0.002

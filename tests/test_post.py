@@ -12,7 +12,7 @@ from vigrect import post
 
 RECT_FIGURES = ["vce_pct", "pce_pct", "reverse_pct", "t90_us", "controller_uw", "vctl_uw",
                 "vpk_measured_v", "ripple_mv", "max_device_v", "pulses_per_half_cycle",
-                "overshoot_mv", "lead_ns"]
+                "overshoot_mv", "lead_ns", "lead_ns", "settle_us", "first_opening_mv"]
 LINE = re.compile(r"^(\w+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)$")
 
 
@@ -27,8 +27,13 @@ def figures(out):
     for line in out.splitlines():
         match = LINE.match(line)
         assert match, line
-        values[match.group(1)] = float(match.group(2))
+        # a name printed twice keeps its first value here; printed() gives them all
+        values.setdefault(match.group(1), float(match.group(2)))
     return values
+
+
+def printed(out, name):
+    return [float(line.split(" = ")[1]) for line in out.splitlines() if line.split(" = ")[0] == name]
 
 
 def failed(code, out, err, reason):
@@ -44,7 +49,7 @@ def failed(code, out, err, reason):
 
 def dense_reference(rect):
     """Figures of the synthetic run taken on a fine uniform grid, apart from the code under test."""
-    t = np.linspace(30 * PERIOD, 40 * PERIOD, 2000001)
+    t = np.linspace((rect.cycles - 10) * PERIOD, rect.cycles * PERIOD, 2000001)
     span = 10 * PERIOD
     vout = rect.vout(t)
     acp, acn = rect.inputs(t)
@@ -70,7 +75,22 @@ def dense_reference(rect):
         "pulses_per_half_cycle": 1,
         "overshoot_mv": 1e3 * np.max(np.maximum(acp, acn) - vout),
         "lead_ns": -1e9 * rect.late,
+        "settle_us": 0.0,
+        "first_opening_mv": first_openings_mv(rect),
     }
+
+
+def first_openings_mv(rect, count=40):
+    """Largest IN - VOUT over 15 ns after each of the first switch-offs after READY, on a fine grid."""
+    rises = sorted((k * PERIOD + (0.0 if side == "a" else PERIOD / 2) + rect.rise[side], side)
+                   for k in range(rect.cycles) for side in "ab")
+    rises = [(when, side) for when, side in rises if when >= rect.ready][:count]
+    largest = -np.inf
+    for when, side in rises:
+        t = np.linspace(when, when + 15e-9, 3001)
+        vin = rect.inputs(t)[0 if side == "a" else 1]
+        largest = max(largest, np.max(vin - rect.vout(t)))
+    return 1e3 * largest
 
 
 def test_rect_figures(tmp_path, capsys, rect_run):
@@ -83,9 +103,10 @@ def test_rect_figures(tmp_path, capsys, rect_run):
     # the reverse current lasts a few samples of the 600 per cycle, hence its looser match
     tolerance = {"vce_pct": 1e-3, "pce_pct": 1e-3, "reverse_pct": 3e-2, "t90_us": 1e-3,
                  "controller_uw": 1e-3, "vctl_uw": 1e-5, "vpk_measured_v": 1e-4, "ripple_mv": 1e-3,
-                 "max_device_v": 1e-4, "overshoot_mv": 1e-3, "lead_ns": 0.1}
+                 "max_device_v": 1e-4, "overshoot_mv": 1e-3, "lead_ns": 0.1,
+                 "first_opening_mv": 1e-3}
     for name in RECT_FIGURES:
-        assert values[name] == pytest.approx(expected[name], rel=tolerance.get(name, 0)), name
+        assert values[name] == pytest.approx(expected[name], rel=tolerance.get(name, 0), abs=1e-9), name
     assert values["pulses_per_half_cycle"] == 1
 
 
@@ -146,13 +167,15 @@ def test_rect_lead_is_the_later_switch(tmp_path, capsys, late_a, late_b):
     code, out, err = run("rect", tmp_path, capsys)
     assert code == 0, err
     assert figures(out)["lead_ns"] == pytest.approx(-1.0, abs=0.05)
+    # the second lead_ns is the earlier switch, so a window row sees both ends
+    assert printed(out, "lead_ns")[1] == pytest.approx(-0.3, abs=0.05)
 
 
 @pytest.mark.parametrize("node, peak", [("v(acp)", 0.25), ("v(acn)", 0.75)])
 def test_rect_overshoot_of_either_input(tmp_path, capsys, rect_run, node, peak):
     # one input rises 50 mV higher at one of its peaks in the window
     def bump(vectors):
-        t = vectors["time"] - (35 + peak) * PERIOD
+        t = vectors["time"] - (rect_run.cycles - 5 + peak) * PERIOD
         vectors[node] = vectors[node] + 0.05 * np.exp(-(t / 1e-9) ** 2)
 
     rect_run.write(tmp_path, change=bump)
@@ -206,7 +229,7 @@ def test_rect_garbled_raw(tmp_path, capsys, rect_run):
 def test_rect_missed_pulse_is_reported(tmp_path, capsys, rect_run):
     def skip(vectors):
         t = vectors["time"]
-        gone = (t > 33 * PERIOD) & (t < 33.5 * PERIOD)
+        gone = (t > (rect_run.cycles - 7) * PERIOD) & (t < (rect_run.cycles - 6.5) * PERIOD)
         vectors["v(xdut.xada.gate)"] = np.where(gone, vectors["v(vctl)"], vectors["v(xdut.xada.gate)"])
         vectors[PROBE.format("xada")] = np.where(gone, 0.0, vectors[PROBE.format("xada")])
 

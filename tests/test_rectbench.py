@@ -39,7 +39,7 @@ def test_deck_keeps_the_levels_above_and_drops_the_leaves(tmp_path):
 
 
 def test_deck_drops_a_drawn_active_diode_that_the_netlist_holds(tmp_path):
-    extracted = ".subckt active_diode IN INX VOUT VCTL WELL IB READY GND\n.ends active_diode\n"
+    extracted = ".subckt active_diode IN INX VOUT VCTL WELL IB READY VADJ GND\n.ends active_diode\n"
     text = rectbench.deck(header(tmp_path), cells(tmp_path, ["nlower", "bulk_switch", "bias"], extracted))
     names = [os.path.relpath(path, ROOT) for path in included(text)[2:]]
     assert "circuit/active_diode.spice" not in names
@@ -54,10 +54,10 @@ def test_bench_saves_switch_probes_and_every_terminal(tmp_path):
     assert "v(xdut.xada.xcomp.onb)" in saves
     assert "v(xdut.xbias.vp)" in saves
     assert len(saves) == len(set(saves))
-    assert "tran 0.1n 4u 0 0.2n" in text
+    assert "tran 0.1n 5.5u 0 0.2n" in text
 
 
-@pytest.mark.parametrize("vpk, stop", [(1.0, "5u"), (1.2, "5u"), (1.5, "4u"), (1.8, "4u")])
+@pytest.mark.parametrize("vpk, stop", [(1.0, "6u"), (1.2, "6u"), (1.5, "5.5u"), (1.8, "5.5u")])
 def test_low_peaks_run_longer(tmp_path, vpk, stop):
     text = rectbench.bench_text(str(tmp_path), header(tmp_path), cells(tmp_path, LEAVES), vpk)
     assert f"tran 0.1n {stop} 0 0.2n" in text
@@ -67,7 +67,7 @@ def case_active_diode(case):
     """The active diode of a test case, with the ports of the real block."""
     text = open(os.path.join(CASES, case, "cells.spice")).read()
     body = text.split(".subckt active_diode IN VOUT WELL\n")[1]
-    return ".subckt active_diode IN INX VOUT VCTL WELL IB READY GND\n" + body
+    return ".subckt active_diode IN INX VOUT VCTL WELL IB READY VADJ GND\n" + body
 
 
 def test_bench_finds_renumbered_switch_fingers(tmp_path):

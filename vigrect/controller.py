@@ -203,8 +203,8 @@ RINB INBS INB 1
 * the start-up device and moved IN - VOUT by 3 mV within the other diode's reading.
 VINX INXS 0 {low}
 RINX INXS INX 1
-XADA INA INX VOUTA VCTLA WELLA IBA READY 0 active_diode
-XADB INB INX VOUTB VCTLB WELLB IBB READY 0 active_diode
+XADA INA INX VOUTA VCTLA WELLA IBA READY IBA 0 active_diode
+XADB INB INX VOUTB VCTLB WELLB IBB READY IBB 0 active_diode
 XBSA INA VOUTA WELLA bulk_switch
 XBSB INB VOUTB WELLB bulk_switch
 XBIAS VCTLA IBA IBB READY 0 bias

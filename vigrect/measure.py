@@ -334,6 +334,91 @@ def lead_ns(leads):
     return min(leads)
 
 
+def lead_max_ns(leads):
+    """Earliest switch-off: the largest lead of all pulses."""
+    leads = list(leads)
+    if not leads:
+        raise MeasureError("no switch pulse in the window")
+    return max(leads)
+
+
+# adaptive switch-off loop
+
+def ready_rise(t, ready, vctl):
+    """Last rise of READY through vctl / 2, after which it must stay high to the end."""
+    t, ready, vctl = series(t, ready, vctl)
+    rises = crossings(t, ready - 0.5 * vctl, 0.0, +1)
+    if len(rises) == 0:
+        raise MeasureError("READY never rises")
+    if not ready[-1] > 0.5 * vctl[-1]:
+        raise MeasureError("READY is low at the end of the run")
+    return float(rises[-1])
+
+
+def pulse_leads(t, current, gate, vctl, start, stop, fit=1e-9):
+    """(gate rise, lead in ns) of each pulse of one switch that ends in [start, stop].
+
+    A pulse whose current zero cannot be read gets a lead of NaN, so that a caller
+    counts it as unsettled rather than dropping it.
+    """
+    t, current, gate, vctl = series(t, current, gate, vctl)
+    pulses = []
+    for fall, rise in gate_pulses(t, gate, vctl):
+        if np.isnan(rise) or not start <= rise <= stop:
+            continue
+        try:
+            lead = 1e9 * (current_zero(t, current, gate, vctl, fall, rise, fit) - rise)
+        except MeasureError:
+            lead = np.nan
+        pulses.append((rise, lead))
+    return pulses
+
+
+def settle_us(pulses, ready, final, stop, tolerance=0.3, hold=3e-6, cycles=10, period=PERIOD):
+    """Time from READY rising to the last pulse whose lead is off the final mean by more than tolerance ns.
+
+    The run must go on for hold plus two windows of cycles past READY, so that a loop
+    that settles late can fail. A lead that could not be read counts as off.
+    """
+    if stop - ready < hold + 2 * cycles * period:
+        raise MeasureError(f"run ends {1e6 * (stop - ready):.3g} us after READY, too soon to judge settling")
+    if not np.isfinite(final):
+        raise MeasureError("final lead is not a number")
+    after = sorted((rise, lead) for rise, lead in pulses if rise >= ready)
+    if not after:
+        raise MeasureError("no switch pulse after READY")
+    off = [rise for rise, lead in after if not abs(lead - final) <= tolerance]
+    return 1e6 * (off[-1] - ready) if off else 0.0
+
+
+def first_opening_mv(t, inputs, vout, gates, vctl, after, count=40, span_after=15e-9):
+    """Largest IN - VOUT after a switch-off, over the first count pulses of both sides after a time.
+
+    Each opening is read from its gate's rise through vctl / 2 for span_after, or to
+    that gate's next fall if sooner.
+    """
+    t, vout, vctl = series(t, vout, vctl)
+    openings = []
+    for vin, gate in zip(inputs, gates):
+        _, vin, gate = series(t, vin, gate)
+        pulses = gate_pulses(t, gate, vctl)
+        falls = np.array([fall for fall, _ in pulses])
+        for _, rise in pulses:
+            if np.isnan(rise) or rise < after:
+                continue
+            later = falls[falls > rise]
+            end = min(rise + span_after, later[0] if len(later) else t[-1])
+            openings.append((rise, end, vin))
+    openings.sort(key=lambda opening: opening[0])
+    if len(openings) < count:
+        raise MeasureError(f"{len(openings)} switch-offs after {1e6 * after:.3g} us, fewer than {count}")
+    largest = -np.inf
+    for rise, end, vin in openings[:count]:
+        times, (difference,) = span(t, [vin - vout], rise, end)
+        largest = max(largest, float(np.max(difference)))
+    return 1e3 * largest
+
+
 # offset
 
 def crossing_reading(t, difference, output, half, begin, end, direction, rate, settle=20e-9, guard=2e-9):

@@ -152,6 +152,46 @@ class Controller:
 
 
 @dataclass
+class Loop:
+    """Adaptive switch-off compensation of one active diode.
+
+    A time sample_delay after each switch-off the reader takes the sign of IN - VOUT
+    against its own offset. A late reading (below the offset) moves VADJ up one step and
+    an early one down, coarse while this reading and the two before it agree. The reset
+    threshold moves with VADJ by reset_slope (V/V), read at each controller level.
+    """
+    levels: np.ndarray
+    reset_slope: np.ndarray
+    sample_delay: np.ndarray
+    start: float
+    low: float
+    high: float
+    fine: tuple               # (up, down), V of VADJ
+    coarse: tuple
+    offset: float = 0.0       # IN - VOUT at which the reading turns from late to early, V
+
+    def __post_init__(self):
+        for name in ("levels", "reset_slope", "sample_delay"):
+            setattr(self, name, np.atleast_1d(np.asarray(getattr(self, name), dtype=float)))
+        if not self.low <= self.start <= self.high:
+            raise ModelError(f"VADJ start {self.start:.4g} V outside {self.low:.4g} to {self.high:.4g} V")
+        if min(self.fine + self.coarse) <= 0:
+            raise ModelError("VADJ steps must be positive")
+
+    def slope(self, vctl):
+        return float(np.interp(vctl, self.levels, self.reset_slope))
+
+    def delay(self, vctl):
+        return float(np.interp(vctl, self.levels, self.sample_delay))
+
+    def step(self, vadj, late, history):
+        """VADJ after one reading, with history the readings before it (latest last)."""
+        coarse = len(history) >= 2 and history[-1] == late and history[-2] == late
+        up, down = self.coarse if coarse else self.fine
+        return float(np.clip(vadj + up if late else vadj - down, self.low, self.high))
+
+
+@dataclass
 class Parameters:
     switch: Table           # on-resistance against VSG, Ohm
     nmos: Table             # on-resistance against VGS, Ohm
@@ -160,6 +200,7 @@ class Parameters:
     pulse_charge: Table     # charge per gate pulse against VCTL, C
     controllers: tuple      # (A, B)
     shifts: tuple = (0.0, 0.0)   # extra offset of each comparator, V
+    loops: tuple = (None, None)  # adaptive compensation of each side, or a fixed offset with None
 
 
 # the model
@@ -172,10 +213,32 @@ class Diode:
     sign: int
     controller: Controller
     shift: float
+    loop: Loop = None
     state: int = IDLE
     due: float = np.inf       # time of the next timed action
     ofs: bool = False
     slope_at_reset: list = field(default_factory=list)
+    vadj: float = np.nan
+    reading_due: float = np.inf
+    readings: list = field(default_factory=list)   # (time, late, VADJ after the step)
+
+    def __post_init__(self):
+        if self.loop is not None:
+            self.vadj = self.loop.start
+
+    def next_time(self):
+        return min(self.due, self.reading_due)
+
+    def reset_threshold(self, vctl):
+        threshold = self.controller.reset_threshold(vctl, self.shift)
+        if self.loop is not None:
+            threshold += self.loop.slope(vctl) * (self.vadj - self.loop.start)
+        return threshold
+
+    def opened(self, t, vctl):
+        """The switch has just opened: the reader samples a delay later."""
+        if self.loop is not None:
+            self.reading_due = t + self.loop.delay(vctl)
 
 
 @dataclass
@@ -212,8 +275,8 @@ class Rectifier:
         self.f = source
         self.emf = emf
         self.omega = 2 * np.pi * source.carrier
-        self.diodes = [Diode(+1, parameters.controllers[0], parameters.shifts[0]),
-                       Diode(-1, parameters.controllers[1], parameters.shifts[1])]
+        self.diodes = [Diode(+1, parameters.controllers[0], parameters.shifts[0], parameters.loops[0]),
+                       Diode(-1, parameters.controllers[1], parameters.shifts[1], parameters.loops[1])]
 
     # branch currents
 
@@ -265,7 +328,7 @@ class Rectifier:
             found.append(("unconditional", low))
         if diode.state == ON and diode.ofs:
             def crossing(t, y, d=diode):
-                return self.branch(y, d)[1] - d.controller.reset_threshold(y[2], d.shift)
+                return self.branch(y, d)[1] - d.reset_threshold(y[2])
             crossing.direction = -1
             found.append(("reset", crossing))
         if diode.state == LOCKED:
@@ -288,7 +351,16 @@ class Rectifier:
             diode.slope_at_reset.append(slope)
             diode.state, diode.due = WAIT_OFF, t + c.off_delay(vout, slope)
         elif kind in ("unconditional",):
+            if diode.state in (ON, WAIT_OFF):
+                diode.opened(t, vout)
             diode.state, diode.due, diode.ofs = LOCKED, np.inf, False
+        elif kind == "read":
+            _, difference = self.branch(y, diode)
+            late = bool(difference < diode.loop.offset)
+            history = [reading for _, reading, _ in diode.readings]
+            diode.vadj = diode.loop.step(diode.vadj, late, history)
+            diode.readings.append((t, late, diode.vadj))
+            diode.reading_due = np.inf
         elif kind == "arm":
             diode.state, diode.due = IDLE, np.inf
         elif kind == "due":
@@ -299,11 +371,12 @@ class Rectifier:
                 diode.ofs, diode.due = True, np.inf
                 # already below the reset threshold when blanking ends: the pulse ends early
                 _, difference = self.branch(y, diode)
-                if difference < c.reset_threshold(vout, diode.shift):
+                if difference < diode.reset_threshold(vout):
                     slope = max(-self.difference_slope(t, y, diode), 1e5)
                     diode.state, diode.due = WAIT_OFF, t + c.off_delay(vout, slope)
             elif diode.state == WAIT_OFF:
                 diode.state, diode.due, diode.ofs = LOCKED, np.inf, False
+                diode.opened(t, vout)
 
     # integration
 
@@ -316,7 +389,7 @@ class Rectifier:
         while cycles < cycles_max:
             stop = (cycles + check_every) * period
             while t < stop:
-                due = min(d.due for d in self.diodes)
+                due = min(d.next_time() for d in self.diodes)
                 end = min(stop, due)
                 found = [(d, kind, fn) for d in self.diodes for kind, fn in self.events(d)]
                 sol = solve_ivp(self.derivative, (t, end), y, method="RK45", dense_output=True,
@@ -340,6 +413,8 @@ class Rectifier:
                     self.act(diode, kind, t, y)
                 else:
                     for diode in self.diodes:
+                        if diode.reading_due <= t + 1e-18:
+                            self.act(diode, "read", t, y)
                         if diode.due <= t + 1e-18:
                             self.act(diode, "due", t, y)
                 self._record(samples, np.array([t]), y[:, None])

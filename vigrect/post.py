@@ -66,6 +66,13 @@ def rect(folder):
     leads = (measure.switch_leads_ns(t, current_a, gate_a, vctl, start, stop)
              + measure.switch_leads_ns(t, current_b, gate_b, vctl, start, stop))
 
+    # the loop from READY: settling of the lead, and the first openings
+    ready = measure.ready_rise(t, waves["xdut.ready"], vctl)
+    pulses = (measure.pulse_leads(t, current_a, gate_a, vctl, ready, stop)
+              + measure.pulse_leads(t, current_b, gate_b, vctl, ready, stop))
+    settle = measure.settle_us(pulses, ready, float(np.mean(leads)) if leads else np.nan, stop)
+    first_opening = measure.first_opening_mv(t, [acp, acn], vout, [gate_a, gate_b], vctl, ready)
+
     # device stress over the whole run
     terminals = [[waves.voltage(node) for node in device.nodes] for device in devices]
 
@@ -83,6 +90,9 @@ def rect(folder):
          measure.pulses_per_half_cycle(t, vdiff, gate_a, gate_b, vctl, start, stop)),
         ("overshoot_mv", measure.overshoot_mv(t, vout, [acp, acn], start, stop)),
         ("lead_ns", measure.lead_ns(leads)),
+        ("lead_ns", measure.lead_max_ns(leads)),
+        ("settle_us", settle),
+        ("first_opening_mv", first_opening),
     ]
 
 

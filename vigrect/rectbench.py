@@ -12,7 +12,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TEMPLATE = os.path.join(ROOT, "benches", "rect.sp")
 SAVES = "* saves"
 TRAN = "tran 0.1n 5u "
-NETS = ["v(acp)", "v(acn)", "v(vout)", "v(vctl)", "v(xdut.xada.gate)", "v(xdut.xadb.gate)",
+NETS = ["v(acp)", "v(acn)", "v(vout)", "v(vctl)", "v(xdut.xada.gate)", "v(xdut.xadb.gate)", "v(xdut.ready)",
         "i(vacp)", "i(vload)", "i(vctlj)"]
 
 
@@ -59,8 +59,11 @@ def save_lines(text, folder):
 
 
 def stop_time(vpk):
-    """Transient length: the output settles within 0.2% by 4 us from 1.5 V peak, and by 5 us below."""
-    return "5u" if vpk < 1.35 else "4u"
+    """Transient length: READY, then 3 us for the loop to settle and two 10-cycle windows.
+
+    READY rises later at the low peaks, since the output climbs more slowly there.
+    """
+    return "6u" if vpk < 1.35 else "5.5u"
 
 
 def bench_text(folder, header, netlist, vpk):

@@ -1,5 +1,5 @@
 * The cells of bench controller, with an active diode as a flat extraction writes it
-.subckt active_diode IN INX VOUT VCTL WELL IB READY GND
+.subckt active_diode IN INX VOUT VCTL WELL IB READY VADJ GND
 X0 IN gate VOUT WELL sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=0.55
 X3 VOUT gate IN WELL sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=0.55
 X9 IN gate VOUT WELL sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=0.55
