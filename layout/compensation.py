@@ -3,232 +3,46 @@
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import channel  # noqa: E402
 import kit  # noqa: E402
 
-# We put the pfets in one row above a routing channel and the nfets in one row below
-# it. Signal nets run along the channel on met1 tracks and every device pin drops to
-# its track on met2. Drops of different nets never share a column, so they cannot meet
-# whatever the track order. The rows break once for the blanking resistor, which stands
-# across the channel with its MIM over the nfets beside it. The output devices sit at
-# the right end with their drains under one met2 plate that is also the GATE pin.
-# Every pin is a met2 riser to the top edge, where the top cell picks it up.
+# The rows break once for the blanking resistor, which stands across the channel with
+# its MIM over the nfets beside it. The output devices sit at the right end with their
+# drains under one met2 plate that is also the GATE pin.
 
-# Channel rows, top to bottom. Nets in one row must not overlap in x (checked).
-TRACKS = [
-    ("IN", "SA_M", "ARB_M", "ARM_M2", "BLR", "OFSB", "RB_P1", "UP"),
-    ("INHI", "ARM_M1", "DEL", "OFS", "OUT"),
-    ("READY", "SETA", "ARMB", "BLA", "ONB"),
-    ("ARM", "DN"),
-    ("READYL",),
-    ("ON", "CMPB"),
-    ("READYB", "ONB_S"),
-    ("INLO", "UP_M"),
-    ("OFN_M", "RB_P2", "RB_S"),
-    ("RB",),
-]
-TRACK_HEIGHT = 0.26
-TRACK_SPACE = 0.20
-
-POWER = ("VCTL", "GND")
-# wired by build() itself, not through the channel
-DIRECT = ("GATE", "INX")
-ROW_HEIGHT = 10.0
-CHANNEL_GAP = 1.55
-DEVICE_GAP = 0.30
-GATE_COLUMN = 0.35
-AREA_MARGIN = GATE_COLUMN + 0.27
-RING_REACH = 0.30 + kit.TAP_WIDTH
-DROP = 0.26
-PIN_WIDTH = 0.60
-SUPPLY_PINS = {"GND": 0.3, "VCTL": 1.3}
-FIRST_RING = 2.5
+SETTINGS = channel.Settings(
+    tracks=(
+        ("IN", "SA_M", "ARB_M", "ARM_M2", "BLR", "OFSB", "RB_P1", "UP"),
+        ("INHI", "ARM_M1", "DEL", "OFS", "OUT"),
+        ("READY", "SETA", "ARMB", "BLA", "ONB"),
+        ("ARM", "DN"),
+        ("READYL",),
+        ("ON", "CMPB"),
+        ("READYB", "ONB_S"),
+        ("INLO", "UP_M"),
+        ("OFN_M", "RB_P2", "RB_S"),
+        ("RB",),
+    ),
+    power=("VCTL", "GND"),
+    # wired by build() itself, not through the channel
+    direct=("GATE", "INX"),
+    plated=("GATE",),
+    supply_pins={"GND": 0.3, "VCTL": 1.3},
+)
+RING_REACH = SETTINGS.ring_reach
+PIN_WIDTH = SETTINGS.pin_width
 RESISTOR_GAP = 3.0
 WELL_SPACE = 1.27 + 2 * 0.18
-
-
-class Row:
-    """One device row; up is +1 for the pfets above the channel, -1 for the nfets below."""
-
-    def __init__(self, cell, base, up, device):
-        self.cell = cell
-        self.base = base
-        self.up = up
-        self.device = device
-        self.cursor = FIRST_RING + RING_REACH + AREA_MARGIN
-        self.columns = []
-        self.segments = [[]]
-        self.plates = []
-
-    def right(self):
-        return max(fet.diff[2] for fet in self.segments[-1]) + 0.10
-
-
-class Channel:
-    """Track heights of the routing channel and the drops gathered for each net."""
-
-    def __init__(self, top):
-        self.y = {}
-        level = top
-        for row in TRACKS:
-            for net in row:
-                self.y[net] = kit.snap(level - TRACK_HEIGHT / 2)
-            level -= TRACK_HEIGHT + TRACK_SPACE
-        self.bottom = kit.snap(level + TRACK_SPACE)
-        self.drops = {net: [] for net in self.y}
-        self.reach = {net: [] for net in self.y}
-
-
-def pin_columns(x, l, nf, nets):
-    """The drops a device at x would need, as (x, net, half width)."""
-    source, gate, drain = nets
-    stripes = [x + kit.SD_LENGTH / 2 + i * (kit.SD_LENGTH + l) for i in range(nf + 1)]
-    columns = []
-    if gate not in POWER:
-        columns.append((x - GATE_COLUMN, gate))
-    if nf == 1:
-        columns += [(stripes[0], source), (stripes[1], drain)]
-    elif drain != "GATE":
-        drains = stripes[1::2]
-        columns.append((drains[len(drains) // 2], drain))
-    return [(cx, net, DROP / 2) for cx, net in columns if net not in POWER + DIRECT]
-
-
-def clashes(columns, others):
-    """Drops of one net may overlap; any other pair needs metal spacing."""
-    for x, net, half in columns:
-        for other_x, other_net, other_half in others:
-            distance = abs(x - other_x)
-            if net == other_net and distance <= 0.20:
-                continue
-            if distance < half + other_half + 0.14:
-                return True
-    return False
-
-
-def drop_from_strip(row, channel, strip, net):
-    """Via from a source or drain strip to a met2 drop at its channel end."""
-    cx = kit.snap((strip[0] + strip[2]) / 2)
-    edge = row.base
-    kit.box(row.cell, "met1", cx - 0.13, edge, cx + 0.13, edge + row.up * 0.32)
-    kit.box(row.cell, "via", cx - 0.075, edge + row.up * 0.085, cx + 0.075, edge + row.up * 0.235)
-    channel.drops[net].append((cx, edge + row.up * 0.32))
-    row.columns.append((cx, net, DROP / 2))
-
-
-def place(row, other, channel, rail, nets, w, l, nf=1):
-    """Place one transistor at the cursor, moved right until its drops clear the other row's."""
-    source, gate, drain = nets
-    x = kit.snap(row.cursor)
-    while clashes(pin_columns(x, l, nf, nets), other.columns):
-        x = kit.snap(x + 0.05)
-    finger = w / nf
-    if finger > ROW_HEIGHT:
-        raise ValueError(f"{w} um in {nf} fingers is taller than the {ROW_HEIGHT} um row")
-    y = row.base if row.up > 0 else row.base - finger
-    side = "bottom" if row.up > 0 else "top"
-    fet = kit.mosfet(row.cell, x, y, row.device, w, l, nf=nf, gate=side)
-    cell = row.cell
-
-    # gate: bar carried out to a column left of the diffusion
-    if gate not in POWER:
-        bar = fet.gate[0]
-        gx = kit.snap(x - GATE_COLUMN)
-        mid = kit.snap((bar[1] + bar[3]) / 2)
-        kit.box(cell, "met1", gx - 0.16, bar[1], bar[0], bar[3])
-        kit.box(cell, "via", gx - 0.075, mid - 0.075, gx + 0.075, mid + 0.075)
-        channel.drops[gate].append((gx, mid + row.up * 0.16))
-        row.columns.append((gx, gate, DROP / 2))
-
-    # sources and drains: power up to the rail, signals down to the channel
-    far = 3 if row.up > 0 else 1
-    if nf == 1:
-        roles = [(fet.source[0], source), (fet.drain[0], drain)]
-    else:
-        roles = [(strip, source) for strip in fet.source]
-    for strip, net in roles:
-        if net in POWER:
-            kit.box(cell, "met1", strip[0], strip[far], strip[2], rail)
-        elif net not in DIRECT:
-            drop_from_strip(row, channel, strip, net)
-
-    if nf > 1 and drain == "GATE":
-        for strip in fet.drain:
-            kit.via_stack(cell, strip, "met1", "met2")
-        plate = (fet.drain[0][0] - 0.045, fet.diff[1], fet.drain[-1][2] + 0.045, fet.diff[3])
-        row.plates.append(kit.box(cell, "met2", *plate))
-    elif nf > 1:
-        band = sorted((row.base, row.base + row.up * 0.32))
-        kit.strap(cell, fet.drain, band[0], band[1], "met2")
-        middle = fet.drain[len(fet.drain) // 2]
-        cx = kit.snap((middle[0] + middle[2]) / 2)
-        channel.drops[drain].append((cx, row.base + row.up * 0.16))
-        row.columns.append((cx, drain, DROP / 2))
-
-    row.cursor = fet.diff[2] + DEVICE_GAP + GATE_COLUMN
-    row.segments[-1].append(fet)
-    return fet
-
-
-def draw_tracks(cell, channel):
-    """Met1 tracks, the met2 drops onto them and their vias; returns each track's span."""
-    spans = {}
-    for net, drops in channel.drops.items():
-        xs = [x for x, _ in drops] + channel.reach[net]
-        if not xs:
-            continue
-        y = channel.y[net]
-        left, right = min(xs) - 0.16, max(xs) + 0.16
-        kit.box(cell, "met1", left, y - TRACK_HEIGHT / 2, right, y + TRACK_HEIGHT / 2)
-        vias = []
-        for x, start in drops:
-            end = y - 0.16 if start > y else y + 0.16
-            kit.box(cell, "met2", x - DROP / 2, start, x + DROP / 2, end)
-            # overlapping drops of one net share a via
-            if all(abs(x - other) > 0.32 for other in vias):
-                kit.box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-                vias.append(x)
-        spans[net] = (left, right)
-    for row in TRACKS:
-        ranges = sorted((spans[net], net) for net in row if net in spans)
-        for (first, name), (second, other) in zip(ranges, ranges[1:]):
-            if second[0] - first[1] < 0.3:
-                raise ValueError(f"tracks {name} {first} and {other} {second} overlap")
-    return spans
 
 
 def build(lib):
     """Draw the block into lib; returns (cell, pins), pins mapping a net to (layer, rect)."""
     cell = lib.new_cell("compensation")
-    channel = Channel(0.0)
-    p_base = CHANNEL_GAP
-    n_base = channel.bottom - CHANNEL_GAP
-    prow = Row(cell, p_base, +1, "pfet_01v8_lvt")
-    nrow = Row(cell, n_base, -1, "nfet_01v8_lvt")
-    vctl_rail = kit.snap(p_base + ROW_HEIGHT + 0.30 + RING_REACH + 0.40)
-    gnd_rail = kit.snap(n_base - ROW_HEIGHT - 0.30 - RING_REACH - 0.40)
-    risers = {}
-
-    def group():
-        prow.cursor = nrow.cursor = max(prow.cursor, nrow.cursor)
-
-    def riser(net):
-        x = kit.snap(max(prow.cursor, nrow.cursor))
-        risers[net] = x
-        channel.reach[net].append(x)
-        for row in (prow, nrow):
-            row.columns.append((x, net, PIN_WIDTH / 2))
-            row.cursor = x + PIN_WIDTH / 2 + 0.14 + DROP / 2 + GATE_COLUMN + 0.05
-
-    # nets are (left strip, gate, right strip); supply strips run to the rail
-    def pfet(nets, w, l, nf=1):
-        return place(prow, nrow, channel, vctl_rail, nets, w, l, nf)
-
-    def nfet(nets, w, l, nf=1):
-        return place(nrow, prow, channel, gnd_rail, nets, w, l, nf)
+    block = channel.Block(cell, SETTINGS)
+    prow, nrow = block.prow, block.nrow
+    pfet, nfet, group, riser = block.pfet, block.nfet, block.group, block.riser
 
     # input level detector
     riser("IN")
@@ -268,9 +82,7 @@ def build(lib):
 
     # break in both rows for the blanking resistor
     gap = max(prow.right(), nrow.right()) + RING_REACH
-    for row in (prow, nrow):
-        row.segments.append([])
-        row.cursor = gap + RESISTOR_GAP + RING_REACH + AREA_MARGIN
+    block.split(gap + RESISTOR_GAP)
 
     # blanking: OFS = ON and ON delayed by the RC
     pfet(("VCTL", "ON", "BLA"), w=1, l=0.35)  # XPBL1
@@ -332,32 +144,13 @@ def build(lib):
     nfet(("GND", "DN", "GATE"), w=120, l=0.15, nf=12)  # XMNG
 
     # start-up device, in its own n-well at GATE
-    prow.cursor = max(prow.right(), nrow.right()) + 2 * RING_REACH + WELL_SPACE + AREA_MARGIN
-    prow.segments.append([])
+    block.split(block.right() + RING_REACH + WELL_SPACE, rows=[prow])
     start_up = pfet(("GATE", "READYL", "INX"), w=10, l=0.35)  # XMSU
 
-    # implants, wells and tap rings, one ring per row segment
-    rings = {}
-    for row, pmos in ((prow, True), (nrow, False)):
-        rings[row] = []
-        for fets in row.segments:
-            left = min(fet.diff[0] for fet in fets) - AREA_MARGIN
-            right = max(fet.diff[2] for fet in fets) + 0.10
-            low, high = sorted((row.base - row.up * 0.65, row.base + row.up * (ROW_HEIGHT + 0.30)))
-            area = (kit.snap(left), kit.snap(low), kit.snap(right), kit.snap(high))
-            kit.box(cell, "psdm" if pmos else "nsdm", *area)
-            kit.box(cell, "lvtn", *area)
-            outer = kit.grow(area, RING_REACH)
-            kit.tap_ring(cell, outer, "n" if pmos else "p", well=pmos)
-            rings[row].append(outer)
-    *vctl_rings, start_up_ring = rings[prow]
-    gnd_rings = rings[nrow]
-
-    # supply rails over the outer ring strips
-    top_edge = kit.snap(start_up_ring[3] + 0.60)
-    bottom_edge = kit.snap(gnd_rings[0][1] - 0.60)
-    kit.box(cell, "met1", 0, top_edge - 0.60 - kit.TAP_WIDTH, vctl_rings[-1][2], top_edge)
-    kit.box(cell, "met1", 0, bottom_edge, gnd_rings[-1][2], bottom_edge + 0.60 + kit.TAP_WIDTH)
+    # implants, wells, tap rings and rails
+    upper_rings, gnd_rings = block.rings()
+    *vctl_rings, start_up_ring = upper_rings
+    top_edge, bottom_edge = block.rails(upper_end=vctl_rings[-1][2])
 
     # GATE: drain plates joined across the channel and carried up to the top edge
     up_plate, down_plate = prow.plates[0], nrow.plates[0]
@@ -383,11 +176,11 @@ def build(lib):
 
     # blanking RC: resistor upright in the break, MIM over the nfets to its right
     resistor_x = kit.snap(gap + RESISTOR_GAP / 2 - 0.175)
-    bottom_head, top_head = kit.res_high_po(cell, resistor_x, n_base - 0.5, 0.35, 8.0)  # XRBL
+    bottom_head, top_head = kit.res_high_po(cell, resistor_x, nrow.base - 0.5, 0.35, 8.0)  # XRBL
     kit.via_stack(cell, bottom_head, "met1", "met2")
     for head, net in ((bottom_head, "BLA"), (top_head, "BLR")):
         centre = kit.snap((head[0] + head[2]) / 2), kit.snap((head[1] + head[3]) / 2)
-        channel.drops[net].append(centre)
+        block.channel.drops[net].append(centre)
     mim_x = kit.snap(gap + RESISTOR_GAP + 0.5)
     mim_y = kit.snap(gnd_rings[-1][1] + kit.TAP_WIDTH + 0.50)
     top_plate, bottom_plate = kit.mim(cell, mim_x, mim_y, 7.07, 7.07)  # XCBL
@@ -400,20 +193,9 @@ def build(lib):
     kit.via_stack(cell, top_head, "met1", "met4")
 
     # pins: supplies at the left edge, signals where their tracks pass
-    pins = {}
-    for net, left in SUPPLY_PINS.items():
-        low = bottom_edge if net == "GND" else top_edge - 0.60
-        kit.via_stack(cell, (left, low, left + PIN_WIDTH, low + 0.60), "met1", "met2")
-        pins[net] = ("met2", kit.box(cell, "met2", left, low, left + PIN_WIDTH, top_edge))
-    for net, x in risers.items():
-        y = channel.y[net]
-        kit.box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        rect = (x - PIN_WIDTH / 2, y - 0.16, x + PIN_WIDTH / 2, top_edge)
-        pins[net] = ("met2", kit.box(cell, "met2", *rect))
+    pins = block.pins()
     pins["GATE"] = ("met2", gate_pin)
     pins["INX"] = ("met2", inx_pin)
 
-    draw_tracks(cell, channel)
-    for net, (layer, rect) in pins.items():
-        kit.label(cell, net, (rect[0] + rect[2]) / 2, rect[3] - 0.3, layer)
+    block.finish(pins)
     return cell, pins
