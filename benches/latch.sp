@@ -2,6 +2,8 @@ latch sequence of one active diode: start-up, arming, set, blanking, reset and l
 
 .include circuit/comparator.spice
 .include circuit/compensation.spice
+.include circuit/reader.spice
+.include circuit/pump.spice
 .include circuit/pswitch.spice
 .include circuit/bulk_switch.spice
 .include circuit/bias.spice

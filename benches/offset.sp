@@ -2,6 +2,8 @@ comparator offset and reset threshold of one active diode
 
 .include circuit/comparator.spice
 .include circuit/compensation.spice
+.include circuit/reader.spice
+.include circuit/pump.spice
 .include circuit/pswitch.spice
 .include circuit/bulk_switch.spice
 .include circuit/bias.spice

@@ -6,6 +6,8 @@ Vigrect whole rectifier, EMF stepped on from zero output
 .include circuit/pswitch.spice
 .include circuit/comparator.spice
 .include circuit/compensation.spice
+.include circuit/reader.spice
+.include circuit/pump.spice
 .include circuit/bulk_switch.spice
 .include circuit/bias.spice
 .include circuit/active_diode.spice

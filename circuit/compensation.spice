@@ -95,11 +95,12 @@ XPON ON ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
 * INLO comes straight from the first detector stage. Behind two more inverters the
 * unconditional reset did not arrive at VCTL 0.6 V at ss_cold on the extracted block,
 * the latch stayed on, and the output settled at 0.68 V instead of about 1.0 V.
-* the OFS and CMPB stack is 2 um, it is on the switch-off path
-XNR1 RB OFS RB_S GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR2 RB_S CMPB GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the OFS and CMPB stack is 4 um, it is on the switch-off path and drives the
+* 12 um XPRS; at 2 um RB fell 0.6 ns late at VCTL 0.7 V, tt
+XNR1 RB OFS RB_S GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR2 RB_S CMPB GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNR3 RB INLO GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNR4 RB READYB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
@@ -114,25 +115,29 @@ XPR4 RB READYB RB_P2 VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * blanking, OFS = ON and ON delayed by an RC
-* 8 um of res_high_po (about 8.6 kOhm) on 100 fF of MIM. The drawn block's wiring
+* 13 um of res_high_po (about 14 kOhm) on 100 fF of MIM. The drawn block's wiring
 * (15 fF on ON alone) stretched the 14 um version from 2.4 to 4.1 ns at tt and to
 * 6.8 ns at ss_cold, which let the ss_cold start-up stall with the switch-off late,
 * so the RC is shorter and ON, BLR's inverter and OFS are driven harder.
 * OFS drops with ON at once.
-XNBL1 BLA ON GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* XNBL1 is 2 um so that the RC, not the inverter, sets the delay. At 0.5 um its
+* channel outweighed the resistor below VCTL 0.9 V and blanking grew from 1.7 ns
+* at 1.0 V to 4.1 ns at 0.8 V (tt); the longer resistor restores the 1.0 V value.
+XNBL1 BLA ON GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBL1 BLA ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBL BLA BLR GND sky130_fd_pr__res_high_po w=0.35 l=8
+XRBL BLA BLR GND sky130_fd_pr__res_high_po w=0.35 l=13
 XCBL BLR GND sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XNBL2 DEL BLR GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPBL2 DEL BLR VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNOFNA OFSB ON OFN_M GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNOFNB OFN_M DEL GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1 um NAND stack, it pulled OFSB down in 2.6 ns at ss_cold and VCTL 0.8 V at 0.5 um
+XNOFNA OFSB ON OFN_M GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFNB OFN_M DEL GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFNA OFSB ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFNB OFSB DEL VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
@@ -155,13 +160,14 @@ XMNG GATE DN GND GND sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12
 + ad=17.4 as=20.3 pd=123.5 ps=144
 * pull-up driver, switch-off
 * UP = not (ONB and READY): high turns the pull-up off while on and during start-up.
-* One NAND stage of 8 um drives the gate of the 80 um pfet. ONB to GATE takes
+* One NAND stage of 12 um drives the gate of the 80 um pfet (8 um took 1.1 ns
+* at VCTL 0.7 V, tt). ONB to GATE takes
 * about 1.1 ns at VCTL 1.0 V on the extraction (doc/timing.rst). A larger pfet only
 * adds pre-driver charge, since Vc absorbs the switch-off delay.
-XNUPA UP ONB UP_M GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNUPB UP_M READYL GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNUPA UP ONB UP_M GND sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNUPB UP_M READYL GND GND sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPUPA UP ONB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPUPB UP READYL VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35

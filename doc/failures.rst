@@ -358,3 +358,30 @@ rows (doc/mismatch.rst); the extraction's later switch-off at low VCTL turns the
 above into one that a cold start can reach. The cause is the late switch-off at ss_cold and VCTL 1.0 V, which is
 not mended (signoff/pending: reverse_1v2, stall_ss_cold). At tt the same run gives at most 0.51% reverse charge
 and every sample settles.
+
+VADJ preset from the reference's own current
+--------------------------------------------
+
+The first pump held VADJ on a 1.94 pF capacitor to ground and preset it to IB through a switch while READY was
+low. In the rectifier the reference starts with READY, so IB was still near zero while the preset switch was
+on, and after READY the capacitor could only charge from IB's own 5 uA. At ss_cold and 1.2 V peak VADJ started
+0.35 V below IB, the sink was off, the switch opened 5.8 ns late and the loop had climbed only half way by the
+end of the 6 us run (rect, schematic, ``signoff sim ... --schematic``). The capacitor now sits across IB, so
+VADJ rises with IB as the reference starts and the preset only has to hold their difference at zero. From zero
+output the same run then settled in 2.1 us with a lead of 1.95 to 2.0 ns and no reverse charge.
+
+Controller too slow below the bridge plateau
+--------------------------------------------
+
+The loop can only move the switch-off where the pulse can end before the current's zero, so the controller's
+minimum supply must lie below the start-up bridge's plateau at 1.2 V peak (0.645 V at ff_hot to 0.790 V at
+ss_cold on the schematic). Swept in the latch bench, the lowest VCTL with one pulse per half cycle and blanking
+plus off path within 8 ns was 0.800 V at tt and 0.925 V at ss_cold, above the plateau at every corner. Blanking
+was the slow part: the 0.5 um pull-down of the blanking RC outweighed its 8.6 kOhm below VCTL 0.9 V, and
+blanking grew from 1.7 ns at 1.0 V to 4.1 ns at 0.8 V (tt). With that pull-down at 2 um, the resistor at 13 um
+to keep blanking at 1.0 V, and the blanking NAND, reset stack and pull-up pre-driver widened, the minimum fell to
+0.725 V at tt and 0.825 V at ss_cold (0.625 to 0.825 V over the seven corners and crossings), below the
+plateau only at ff_hot and ff_cold. A VCTL level detector for READY with 45 mV of hysteresis was tried in the
+bias block, but its threshold moved about three times as far over corners as the plateau does (0.66 V at tt,
+0.86 V at ss_cold, below the core's own start at ff_hot and fs), so at ss_cold and sf it would hold the
+rectifier in the bridge. It was not kept, and the hand-over stays listed in signoff/pending.

@@ -1,7 +1,8 @@
-"""One active diode: the switch, the comparator and the compensation block."""
+"""One active diode: the switch, the comparator, the compensation and the adaptive loop."""
 
 import argparse
 import importlib
+import math
 import os
 import sys
 
@@ -11,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import kit  # noqa: E402
 import pswitch  # noqa: E402
+from reader import SAMPLE_RESISTOR  # noqa: E402
 
 RING_GAP = 0.5
 CELL_GAP = 2.0
@@ -23,6 +25,8 @@ COLUMN_WIDTH = 0.5
 COLUMN_PITCH = 1.1
 
 # channel trunks from the cells upwards, GATE lowest to keep it short
+# VADJ goes on top with only IB beside it, since an edge on a neighbour such as READY
+# would step VADJ by its coupling over the 1.9 pF.
 TRUNKS = [
     ("GATE", 2.0),
     ("OUT", 0.8),
@@ -31,10 +35,11 @@ TRUNKS = [
     ("WELL", 1.0),
     ("VCTL", 2.0),
     ("GND", 2.0),
-    ("IB", 0.8),
-    ("VADJ", 0.8),
     ("READY", 0.8),
     ("INX", 0.8),
+    ("VOUT", 0.8),
+    ("IB", 0.8),
+    ("VADJ", 0.5),
 ]
 PORTS = ["IN", "INX", "VOUT", "VCTL", "WELL", "IB", "READY", "VADJ", "GND"]
 PROBES = ["OUT", "OFS", "GATE"]
@@ -42,14 +47,38 @@ PROBES = ["OUT", "OFS", "GATE"]
 # comparator SENSE is tied to VCTL
 TOP_NET = {"SENSE": "VCTL"}
 
-# left to right, then the switch next to the driver
+# pins of the loop cells that take the active diode's net names
+RENAME = {
+    "reader": {"UP": "LATE", "DN": "EARLY", "CLK": "SAMPLE"},
+    "pump": {"UP": "LATE", "DN": "EARLY"},
+}
+
+# left to right: comparator, compensation, the switch next to its driver, then the loop
 ORDER = ["comparator", "compensation"]
+LOOP = ["reader", "pump"]
+
+# reader outputs joined to the pump over the gap between them, innermost first
+LOCAL = ["COARSE", "EARLY", "LATE"]
+LOCAL_PITCH = 1.5
+LOCAL_WIDTH = 0.3
+LOCAL_CLEAR = 2.6
+
+# loop pins that the top cell wires itself
+OWN = LOCAL + ["SAMPLE", "D", "GB", "A3", "A3R"]
+
+# resistors: the sample delay along the reader's top edge, the sequence delay above the channel
+RESISTOR_GAP = 2.0
+SAMPLE_CAP = 3.0  # XCD
+SEQUENCE_RESISTOR = 500.0  # XRA3
+RETURN_GAP = 1.5
 
 
 def load(name, lib):
     """build() of layout/NAME.py: the cell and its pins as {net: (layer, rect)}."""
     cell, pins = importlib.import_module(name).build(lib)
-    return cell, {net: (layer, tuple(kit.snap(v) for v in rect)) for net, (layer, rect) in pins.items()}
+    names = RENAME.get(name, {})
+    return cell, {names.get(net, net): (layer, tuple(kit.snap(v) for v in rect))
+                  for net, (layer, rect) in pins.items()}
 
 
 def shift(rect, dx, dy):
@@ -62,6 +91,14 @@ def place(top, cell, x, y):
     dx, dy = kit.snap(x - left), kit.snap(y - bottom)
     top.add(gdstk.Reference(cell, (dx, dy)))
     return dx, dy
+
+
+def resistor(lib, top, name, x, y, length):
+    """A res_high_po lying east from its west head's inner end at (x, y); returns the heads."""
+    cell = lib.new_cell(name)
+    heads = kit.res_high_po(cell, 0, 0, 0.35, length)
+    top.add(gdstk.Reference(cell, (x, y), rotation=-math.pi / 2))
+    return [shift((h[1], -h[2], h[3], -h[0]), x, y) for h in heads]
 
 
 def side_of(rect, bbox):
@@ -189,26 +226,36 @@ def build(lib):
     assembly = Assembly(top)
     switch, switch_pins = pswitch.build(lib)
     switch_box = bbox_of(switch)
+    origins = {}
+    boxes = {}
 
-    # comparator and compensation left of the switch, bottoms aligned with it
-    x = 0.0
-    for name in ORDER:
-        cell, pins = load(name, lib)
-        columns = sum(side_of(rect, bbox_of(cell)) == "left" for net, (_, rect) in pins.items()
-                      if TOP_NET.get(net, net) in dict(TRUNKS))
-        x += ESCAPE_OUT + 0.6 + columns * COLUMN_PITCH + CELL_GAP
-        dx, dy = place(top, cell, x, switch_box[1])
-        bbox = bbox_of(cell, dx, dy)
-        for net, (layer, rect) in pins.items():
-            rect = shift(rect, dx, dy)
-            if TOP_NET.get(net, net) not in dict(TRUNKS):
-                print(f"{name}: pin {net} is not joined at the top")
-                continue
-            assembly.add(net, layer, rect, bbox)
-        beside = len(assembly.side_pins(bbox, "right")) + len(assembly.side_pins(bbox, "bottom"))
-        x = bbox[2] + ESCAPE_OUT + 0.6 + beside * COLUMN_PITCH
+    def row_of(names, x):
+        """Place cells left to right from x, bottoms aligned with the switch; returns the next x."""
+        for name in names:
+            cell, pins = load(name, lib)
+            columns = sum(side_of(rect, bbox_of(cell)) == "left"
+                          for net, (_, rect) in pins.items()
+                          if TOP_NET.get(net, net) in dict(TRUNKS))
+            x += ESCAPE_OUT + 0.6 + columns * COLUMN_PITCH + CELL_GAP
+            dx, dy = place(top, cell, x, switch_box[1])
+            bbox = bbox_of(cell, dx, dy)
+            boxes[name] = bbox
+            origins[name] = {net: shift(rect, dx, dy) for net, (_, rect) in pins.items()}
+            for net, (layer, rect) in pins.items():
+                rect = shift(rect, dx, dy)
+                if TOP_NET.get(net, net) not in dict(TRUNKS):
+                    if net not in OWN:
+                        print(f"{name}: pin {net} is not joined at the top")
+                    continue
+                assembly.add(net, layer, rect, bbox)
+            beside = (len(assembly.side_pins(bbox, "right"))
+                      + len(assembly.side_pins(bbox, "bottom")))
+            x = bbox[2] + ESCAPE_OUT + 0.6 + beside * COLUMN_PITCH
+        return x
 
-    # switch last, with its substrate ring
+    x = row_of(ORDER, 0.0)
+
+    # switch with its substrate ring
     dx = kit.snap(x + CELL_GAP + 2.0 - switch_box[0])
     top.add(gdstk.Reference(switch, (dx, 0)))
     switch_pins = {net: (layer, shift(rect, dx, 0)) for net, (layer, rect) in switch_pins.items()}
@@ -220,9 +267,61 @@ def build(lib):
     for net in ("IN", "WELL"):
         layer, rect = switch_pins[net]
         assembly.add(net, layer, rect, switch_box)
-
     layer, rect = switch_pins["GATE_WEST"]
     assembly.add("GATE", layer, rect, switch_box)
+    beside = (len(assembly.side_pins(switch_box, "right"))
+              + len(assembly.side_pins(switch_box, "bottom")))
+    x = max(ring[2], switch_box[2] + ESCAPE_OUT + 0.6 + beside * COLUMN_PITCH)
+
+    # the loop right of the switch
+    row_of(LOOP, x)
+
+    # VOUT from the switch's west bus up to its trunk on met4
+    bus = switch_pins["VOUT"][1]
+    vout_column = (kit.snap(bus[2] - 1.0), kit.snap(bus[2] - 0.3))
+    kit.via_stack(top, (vout_column[0], bus[3] - 1.0, vout_column[1], bus[3]), "met3", "met4")
+    assembly.risers.setdefault("VOUT", []).append(vout_column)
+
+    reader_pins, pump_pins = origins["reader"], origins["pump"]
+    cell_top = max(boxes["reader"][3], boxes["pump"][3])
+
+    # reader outputs to the pump: met2 up from each pin, met3 across above the sample resistor
+    for k, net in enumerate(LOCAL):
+        level = kit.snap(cell_top + LOCAL_CLEAR + k * LOCAL_PITCH)
+        ends = []
+        for pins in (reader_pins, pump_pins):
+            pin = pins[net]
+            kit.box(top, "met2", pin[0], pin[3] - 0.5, pin[2], level + LOCAL_WIDTH)
+            kit.via_stack(top, (pin[0], level, pin[2], level + LOCAL_WIDTH), "met2", "met3")
+            ends.append(pin)
+        strap = kit.box(top, "met3", ends[0][0], level, ends[1][2], level + LOCAL_WIDTH)
+        kit.label(top, net, (strap[0] + strap[2]) / 2, level + LOCAL_WIDTH / 2, "met3")
+
+    # SAMPLE is only probed, at the reader's own pin
+    pin = reader_pins["SAMPLE"]
+    kit.box(top, "met2", pin[0], pin[3] - 1.0, pin[2], pin[3])
+    kit.label(top, "SAMPLE", (pin[0] + pin[2]) / 2, pin[3] - 0.5, "met2")
+
+    # sample delay along the reader's top edge, D head on the D pin, GB head past the GB pin
+    level = kit.snap(boxes["reader"][3] + 1.45)
+    d_pin, gb_pin = reader_pins["D"], reader_pins["GB"]
+    d_x = (d_pin[0] + d_pin[2]) / 2
+    d_head, gb_head = resistor(lib, top, "reader_delay", kit.snap(d_x + kit.RES_HEAD / 2), level,
+                               SAMPLE_RESISTOR)
+    kit.via_stack(top, d_head, "met1", "met4")
+    kit.box(top, "met2", d_pin[0], d_pin[3] - 0.5, d_pin[2], d_head[3])
+    kit.via_stack(top, gb_head, "met1", "met2")
+    kit.box(top, "met2", gb_pin[0], gb_pin[3] - 0.5, gb_pin[2], gb_head[3])
+    kit.box(top, "met2", gb_pin[0], gb_head[1], gb_head[2], gb_head[3])
+
+    # XCD over the reader's pfets right under the D head, its plate on the reader's GND pin
+    cap_low = kit.snap(boxes["reader"][3] - SAMPLE_CAP - 1.5)
+    plate_top, plate = kit.mim(top, kit.snap(d_x - SAMPLE_CAP / 2), cap_low, SAMPLE_CAP,
+                               SAMPLE_CAP)  # XCD
+    kit.box(top, "met4", d_head[0], plate_top[3] - 0.5, d_head[2], d_head[3])
+    ground = reader_pins["GND"]
+    kit.via_stack(top, (ground[0], plate[1], ground[2], plate[1] + 0.6), "met2", "met3")
+    kit.box(top, "met3", ground[0], plate[1], plate[0] + 0.5, plate[1] + 0.6)
 
     # channel above every cell
     level = top.bounding_box()[1][1] + CHANNEL_GAP
@@ -243,6 +342,30 @@ def build(lib):
             kit.via_stack(top, (column[0], low, column[2], high), "met2", "met3")
         if (net in PORTS or net in PROBES) and net != "IN":
             kit.label(top, net, trunk[0] + 0.5, (low + high) / 2, "met3")
+    low, high = trunk_rows["VOUT"]
+    kit.box(top, "met4", vout_column[0], bus[3] - 1.0, vout_column[1], high)
+    kit.via_stack(top, (vout_column[0], low, vout_column[1], high), "met3", "met4")
+
+    # sequence delay above the channel, lying west from its A3 head over the pump's A3 pin.
+    # XNA3 stays in the pump and A3R comes back on met4: XNA3 holds A3R at ground while
+    # the delay runs, so A3R's wire does not set the delay, whereas a long A2 would.
+    level = kit.snap(level + RESISTOR_GAP)
+    a3_pin, a3r_pin = pump_pins["A3"], pump_pins["A3R"]
+    a3_x = (a3_pin[0] + a3_pin[2]) / 2
+    a3r_head, a3_head = resistor(lib, top, "pump_delay",
+                                 kit.snap(a3_x - kit.RES_HEAD / 2 - SEQUENCE_RESISTOR), level,
+                                 SEQUENCE_RESISTOR)
+    kit.via_stack(top, a3_head, "met1", "met2")
+    kit.box(top, "met2", a3_pin[0], a3_pin[3] - 0.5, a3_pin[2], a3_head[3])
+    kit.via_stack(top, a3r_head, "met1", "met4")
+    back = kit.snap(level + RETURN_GAP)
+    kit.box(top, "met4", a3r_head[0], a3r_head[1], a3r_head[2], back + 0.3)
+    kit.box(top, "met4", a3r_head[0], back, a3r_pin[2], back + 0.3)
+    # A3R turns up to met4 above the pump, clear of XCADJ's edge
+    turn = kit.snap(cell_top + 1.0)
+    kit.box(top, "met2", a3r_pin[0], a3r_pin[3] - 0.5, a3r_pin[2], turn + 0.6)
+    kit.via_stack(top, (a3r_pin[0], turn, a3r_pin[2], turn + 0.6), "met2", "met4")
+    kit.box(top, "met4", a3r_pin[0], turn, a3r_pin[2], back + 0.3)
 
     # the switch current leaves on the switch's met3 buses, run down to the block's edge
     floor = top.bounding_box()[0][1]

@@ -58,6 +58,7 @@ class Row:
         self.cursor = settings.first_ring + settings.ring_reach + settings.area_margin
         self.columns = []
         self.segments = [[]]
+        self.kinds = [device]
         self.plates = []
 
     def right(self):
@@ -119,7 +120,10 @@ def drop_from_strip(row, channel, strip, net):
 
 
 def place(row, other, channel, rail, nets, w, l, nf=1):
-    """Place one transistor at the cursor, moved right until its drops clear the other row's."""
+    """Place one transistor at the cursor, moved right until its drops clear the other row's.
+
+    The transistor is of its segment's device type.
+    """
     settings = channel.settings
     source, gate, drain = nets
     x = kit.snap(row.cursor)
@@ -130,7 +134,7 @@ def place(row, other, channel, rail, nets, w, l, nf=1):
         raise ValueError(f"{w} um in {nf} fingers is taller than the {settings.row_height} um row")
     y = row.base if row.up > 0 else row.base - finger
     side = "bottom" if row.up > 0 else "top"
-    fet = kit.mosfet(row.cell, x, y, row.device, w, l, nf=nf, gate=side)
+    fet = kit.mosfet(row.cell, x, y, row.kinds[-1], w, l, nf=nf, gate=side)
     cell = row.cell
 
     # gate bar out to a column left of the diffusion
@@ -149,6 +153,8 @@ def place(row, other, channel, rail, nets, w, l, nf=1):
         roles = [(fet.source[0], source), (fet.drain[0], drain)]
     else:
         roles = [(strip, source) for strip in fet.source]
+        if drain in settings.power:
+            roles += [(strip, drain) for strip in fet.drain]
     for strip, net in roles:
         if net in settings.power:
             kit.box(cell, "met1", strip[0], strip[far], strip[2], rail)
@@ -160,7 +166,7 @@ def place(row, other, channel, rail, nets, w, l, nf=1):
             kit.via_stack(cell, strip, "met1", "met2")
         plate = (fet.drain[0][0] - 0.045, fet.diff[1], fet.drain[-1][2] + 0.045, fet.diff[3])
         row.plates.append(kit.box(cell, "met2", *plate))
-    elif nf > 1:
+    elif nf > 1 and drain not in settings.power:
         band = sorted((row.base, row.base + row.up * 0.32))
         kit.strap(cell, fet.drain, band[0], band[1], "met2")
         middle = fet.drain[len(fet.drain) // 2]
@@ -252,10 +258,14 @@ class Block:
             row.cursor = (x + settings.pin_width / 2 + METAL_SPACE + settings.drop / 2
                           + settings.gate_column + 0.05)
 
-    def split(self, start, rows=None):
-        """New ring segments in rows (both by default), their rings no further left than start."""
+    def split(self, start, rows=None, device=None):
+        """New ring segments in rows (both by default), their rings no further left than start.
+
+        device gives the new segments another transistor type than their row's.
+        """
         for row in rows or (self.prow, self.nrow):
             row.segments.append([])
+            row.kinds.append(device or row.device)
             row.cursor = start + self.settings.ring_reach + self.settings.area_margin
 
     def rings(self):
@@ -265,14 +275,14 @@ class Block:
         for row in (self.prow, self.nrow):
             pmos = row.device.startswith("pfet")
             edges = []
-            for fets in row.segments:
+            for fets, kind in zip(row.segments, row.kinds):
                 left = min(fet.diff[0] for fet in fets) - settings.area_margin
                 right = max(fet.diff[2] for fet in fets) + 0.10
                 low, high = sorted((row.base - row.up * 0.65,
                                     row.base + row.up * (settings.row_height + 0.30)))
                 area = (kit.snap(left), kit.snap(low), kit.snap(right), kit.snap(high))
                 kit.box(self.cell, "psdm" if pmos else "nsdm", *area)
-                if row.device.endswith("lvt"):
+                if kind.endswith("lvt"):
                     kit.box(self.cell, "lvtn", *area)
                 ring = kit.grow(area, settings.ring_reach)
                 kit.tap_ring(self.cell, ring, "n" if pmos else "p", well=pmos)

@@ -86,13 +86,13 @@ def build(lib):
 
     # blanking: OFS = ON and ON delayed by the RC
     pfet(("VCTL", "ON", "BLA"), w=1, l=0.35)  # XPBL1
-    nfet(("GND", "ON", "BLA"), w=0.5, l=0.15)  # XNBL1
+    nfet(("GND", "ON", "BLA"), w=2, l=0.15)  # XNBL1
     pfet(("VCTL", "BLR", "DEL"), w=2, l=0.35)  # XPBL2
     nfet(("GND", "BLR", "DEL"), w=0.5, l=0.15)  # XNBL2
     pfet(("VCTL", "ON", "OFSB"), w=1, l=0.35)  # XPOFNA
     pfet(("VCTL", "DEL", "OFSB"), w=1, l=0.35)  # XPOFNB
-    nfet(("OFN_M", "ON", "OFSB"), w=0.5, l=0.15)  # XNOFNA
-    nfet(("GND", "DEL", "OFN_M"), w=0.5, l=0.15)  # XNOFNB
+    nfet(("OFN_M", "ON", "OFSB"), w=1, l=0.15)  # XNOFNA
+    nfet(("GND", "DEL", "OFN_M"), w=1, l=0.15)  # XNOFNB
     group()
     pfet(("VCTL", "OFSB", "OFS"), w=2, l=0.35)  # XPOFS
     nfet(("GND", "OFSB", "OFS"), w=1, l=0.15)  # XNOFS
@@ -113,8 +113,8 @@ def build(lib):
     pfet(("VCTL", "CMPB", "RB_P1"), w=2, l=0.35)  # XPR2
     nfet(("GND", "INLO", "RB"), w=0.5, l=0.15)  # XNR3
     nfet(("GND", "READYB", "RB"), w=0.5, l=0.15)  # XNR4
-    nfet(("RB_S", "OFS", "RB"), w=2, l=0.15)  # XNR1
-    nfet(("GND", "CMPB", "RB_S"), w=2, l=0.15)  # XNR2
+    nfet(("RB_S", "OFS", "RB"), w=4, l=0.15)  # XNR1
+    nfet(("GND", "CMPB", "RB_S"), w=4, l=0.15)  # XNR2
 
     # comparator output: inverter and set stack
     group()
@@ -133,8 +133,8 @@ def build(lib):
     group()
     pfet(("VCTL", "ONB", "UP"), w=8, l=0.35)  # XPUPA
     pfet(("VCTL", "READYL", "UP"), w=8, l=0.35)  # XPUPB
-    nfet(("UP_M", "ONB", "UP"), w=8, l=0.15)  # XNUPA
-    nfet(("GND", "READYL", "UP_M"), w=8, l=0.15)  # XNUPB
+    nfet(("UP_M", "ONB", "UP"), w=12, l=0.15, nf=2)  # XNUPA
+    nfet(("GND", "READYL", "UP_M"), w=12, l=0.15, nf=2)  # XNUPB
     pfet(("VCTL", "ONB", "DN"), w=36, l=0.35, nf=4)  # XPDN
     nfet(("GND", "ONB", "DN"), w=8, l=0.15)  # XNDN
 
@@ -176,7 +176,7 @@ def build(lib):
 
     # blanking RC: resistor upright in the break, MIM over the nfets to its right
     resistor_x = kit.snap(gap + RESISTOR_GAP / 2 - 0.175)
-    bottom_head, top_head = kit.res_high_po(cell, resistor_x, nrow.base - 0.5, 0.35, 8.0)  # XRBL
+    bottom_head, top_head = kit.res_high_po(cell, resistor_x, nrow.base - 0.5, 0.35, 13.0)  # XRBL
     kit.via_stack(cell, bottom_head, "met1", "met2")
     for head, net in ((bottom_head, "BLA"), (top_head, "BLR")):
         centre = kit.snap((head[0] + head[2]) / 2), kit.snap((head[1] + head[3]) / 2)

@@ -220,7 +220,7 @@ def test_deck_probes_the_switch_fingers_found_by_connection(tmp_path):
 def test_deck_adds_the_schematic_levels_that_the_netlist_lacks(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(open(os.path.join(controller.ROOT, "circuit", f"{name}.spice")).read()
-                               for name in ("pswitch", "comparator", "compensation", "bulk_switch", "bias")))
+                               for name in ("pswitch", "comparator", "compensation", "reader", "pump", "bulk_switch", "bias")))
     text = controller.deck(str(tmp_path), header(tmp_path), str(netlist), [1.3])
     assert ".include " + os.path.join(controller.ROOT, "circuit", "active_diode.spice") in text
     assert ".include " + os.path.join(controller.ROOT, "circuit", "bias.spice") not in text

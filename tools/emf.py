@@ -20,8 +20,8 @@ START_GAIN = {1.0: 3.45, 1.2: 3.236, 1.5: 3.078, 1.8: 2.995}
 
 # drawn: simulated as the extraction that `signoff extract` writes
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "active_diode.spice")
-DRAWN = ("circuit/pswitch.spice", "circuit/comparator.spice", "circuit/compensation.spice",
-         "circuit/active_diode.spice")
+DRAWN = ("circuit/pswitch.spice", "circuit/comparator.spice", "circuit/compensation.spice", "circuit/reader.spice",
+         "circuit/pump.spice", "circuit/active_diode.spice")
 
 
 def deck(emf):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from vigrect import controller, devices, jitter, measure, model, ngspice
+from vigrect import controller, devices, jitter, loop, measure, model, ngspice
 from vigrect.raw import read_raw
 from vigrect.rectbench import TRAN, deck
 
@@ -29,7 +29,33 @@ def levels_for(vpk, shares=LEVELS):
 
 def parameters(folder, header, netlist, levels):
     """The model's parameters from block runs at this corner and sample."""
-    return build(devices.run(folder, header, netlist), controller.run(folder, header, netlist, levels))
+    built = build(devices.run(folder, header, netlist), controller.run(folder, header, netlist, levels))
+    built.loops = loops(loop.run(folder, header, netlist, levels), loop.thresholds(folder, header, netlist, levels))
+    return built
+
+
+def loops(readings, thresholds):
+    """Each side's adaptive loop from its forced readings and its Vc against VADJ.
+
+    The loop's state is VADJ - IB, which the capacitor across IB holds. The pump shares
+    charge from VCTL and into ground, so only the rails bound it.
+    """
+    levels = sorted(readings)
+    found = []
+    for diode in controller.DIODES:
+        per_level = [readings[level][diode] for level in levels]
+        fine_up, coarse_up, fine_down, coarse_down = 1e-3 * np.mean([r["steps_mv"] for r in per_level], axis=0)
+        fine_down, coarse_down = -fine_down, -coarse_down
+        # the first level's first pulse follows the preset; later levels start where it left off
+        start = float(per_level[0]["start_v"])
+        found.append(model.Loop(
+            levels=levels,
+            reset_slope=[loop.vc_slope(thresholds[level][diode]) for level in levels],
+            sample_delay=[1e-9 * float(np.mean(r["sample_ns"])) for r in per_level],
+            start=start, low=-max(levels), high=max(levels),
+            fine=(fine_up, fine_down), coarse=(coarse_up, coarse_down),
+            offset=1e-3 * float(np.mean([r["offset_mv"] for r in per_level]))))
+    return tuple(found)
 
 
 def build(device_tables, readings):
@@ -125,10 +151,14 @@ def model_offsets_bench():
     source = model.fixture()
     params = parameters(folder, header, netlist, levels_for(vpk, (SAMPLE_LEVEL,)))
     result = model.simulate(params, source, model.emf_for(vpk), 0.85 * vpk)
+    # both readers' offsets of this sample, printed under one name for the row's two bounds
+    offsets = [1e3 * side.offset for side in params.loops]
     return [
         ("pce_pct", result.figures["pce_pct"]),
         ("reverse_pct", result.figures["reverse_pct"]),
         ("vce_pct", result.figures["vce_pct"]),
+        ("reader_offset_mv", max(offsets)),
+        ("reader_offset_mv", min(offsets)),
     ]
 
 
