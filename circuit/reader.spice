@@ -12,10 +12,14 @@ XNGBA GB GATE GB_N GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNGBB GB_N ARMED GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPGBA GB GATE VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPGBB GB ARMED VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-ups are 2 um: GB runs the length of the sample resistor (30 fF drawn), and at
+* 0.42 um it rose 8 ns after GATE fell at ss_cold, so the latch was never reset within
+* a 12 ns conduction pulse, held its late reading and the pump saw no new edge (rect,
+* extracted, 1.2 V peak).
+XPGBA GB GATE VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPGBB GB ARMED VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ready gate
 * ARMED follows READY up only while GATE is low, so READY rising during a pulse
@@ -80,14 +84,15 @@ XM5 OP ON VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 ON OP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPCX X CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCY Y CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCP OP CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCN ON CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* precharge, sized to refill the 36 fF on X and Y within a few ns at ss_cold and 1.0 V
+XPCX X CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPCY Y CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPCP OP CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPCN ON CLK VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integration caps
 XCX X GND sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2

@@ -96,8 +96,8 @@ def draw(block):
     pfet(("VCTL", "GB", "ARMED"), w=0.42, l=1)  # XPKEEP
     nfet(("GND", "READYB", "ARMED"), w=0.5, l=0.15)  # XNARM
     group()
-    pfet(("VCTL", "GATE", "GB"), w=0.42, l=0.35)  # XPGBA
-    pfet(("VCTL", "ARMED", "GB"), w=0.42, l=0.35)  # XPGBB
+    pfet(("VCTL", "GATE", "GB"), w=2, l=0.35)  # XPGBA
+    pfet(("VCTL", "ARMED", "GB"), w=2, l=0.35)  # XPGBB
     nfet(("GB", "GATE", "GB_N"), w=1, l=0.15)  # XNGBA
     nfet(("GB_N", "ARMED", "GND"), w=1, l=0.15)  # XNGBB
 
@@ -114,8 +114,8 @@ def draw(block):
 
     # strongarm: tail, then the input pair as dummy, M1, M2, M2, M1, dummy
     nfet(("GND", "CLK", "TAIL"), w=4, l=0.15)  # XMT
-    pfet(("VCTL", "CLK", "X"), w=0.5, l=0.35)  # XPCX
-    pfet(("VCTL", "CLK", "Y"), w=0.5, l=0.35)  # XPCY
+    pfet(("VCTL", "CLK", "X"), w=2, l=0.35)  # XPCX
+    pfet(("VCTL", "CLK", "Y"), w=2, l=0.35)  # XPCY
 
     # the pair is standard Vt, so it has its own ring without lvtn
     group()
@@ -129,8 +129,8 @@ def draw(block):
     nfet(("TAIL", "VOUT", "Y"), w=2 * PAIR_FINGER, l=0.5, nf=2)  # XM2B
     nfet(("TAIL", "IN", "X"), w=2 * PAIR_FINGER, l=0.5, nf=2)  # XM1B
     dummies.append(nfet(("GND", "GND", "GND"), w=2 * PAIR_FINGER, l=0.5, nf=2))  # XMD2
-    pfet(("VCTL", "CLK", "OP"), w=0.5, l=0.35)  # XPCP
-    pfet(("VCTL", "CLK", "ON"), w=0.5, l=0.35)  # XPCN
+    pfet(("VCTL", "CLK", "OP"), w=1, l=0.35)  # XPCP
+    pfet(("VCTL", "CLK", "ON"), w=1, l=0.35)  # XPCN
     pfet(("VCTL", "ON", "OP"), w=1, l=0.35)  # XM5
     pfet(("VCTL", "OP", "ON"), w=1, l=0.35)  # XM6
     block.split(block.nrow.right() + block.settings.ring_reach + PAIR_GAP, rows=[block.nrow])

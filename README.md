@@ -9,8 +9,11 @@ A cross-coupled NMOS pair grounds the low input terminal. The high terminal is c
 PMOS active diode: a large PMOS switch driven by a source-input cross-coupled comparator through an SR latch
 and a tapered gate driver. The latch is set when the comparator sees the input rise above the output, so the
 switch is held on through conduction with one pulse per half cycle. A blanking time after set, the comparator
-threshold is raised by a small compensating offset, so the latch resets early and the switch is already off
-when the input falls below the output (switch-off response compensation). A dynamic bulk regulator holds each
+threshold is raised by a compensating offset, so the latch resets early and the switch is already off
+when the input falls below the output (switch-off response compensation). The offset is not fixed: a clocked
+reader compares the input with the output a fixed delay after each switch-off, and a charge pump moves the
+voltage VADJ that sets the offset, up after a late opening and down after an early one, so each active diode
+finds its own switch-off point over corners, mismatch, amplitude and load. A dynamic bulk regulator holds each
 switch's n-well at the higher of its input and the output, and a self-biased reference with start-up biases
 the comparators. Everything runs from the rectified output.
 
@@ -24,6 +27,7 @@ the comparators. Everything runs from the rectified output.
             │         │     INX ◄── ACP   ▼ WELLB         bias ── IBA, IBB, READY
  ACN ───────┴─────────┴──── IN  active_diode B ───────┘
  active_diode = pswitch + comparator + compensation (latch, blanking, offset control, start-up, driver)
+                + reader (clocked sign of IN - VOUT after each switch-off) + pump (VADJ, the offset's state)
 ```
 
 ## Results
@@ -107,13 +111,19 @@ integrates it with events at the switch edges, and its waveforms go through the 
 transistor runs. Its parameters come from block runs inside each bench run, at that run's corner and sample,
 on the extracted active diode: a DC sweep of the switch and the NMOS pair (vigrect/devices.py), and one
 transient of two active diodes that reads both comparators' offsets on the offset bench's slow ramps, the gate
-edges on fast ramps, blanking and the supply charge per pulse (vigrect/controller.py).
+edges on fast ramps, blanking and the supply charge per pulse (vigrect/controller.py), with VADJ held at its
+preset. The adaptive loop is a state of each side in the model: a time after each switch-off the model reads
+the sign of IN - VOUT against the reader's offset and moves VADJ by one fine or coarse step, and VADJ shifts the
+reset threshold by a slope in V/V. Steps, sample delay, reader offset and that slope come from a block run of
+the same pair with forced late and early openings and one with VADJ forced (vigrect/loop.py).
 
 | bench | what it runs | prints |
 |---|---|---|
 | model | block runs, the model, a `.noise` run of the comparator at its switch-off trip point, and the whole rectifier on transistors from an output charged 10% above the model's level until its output is steady | pce_error_pp, pce_model_pct, pce_transistor_pct, jitter_ps_estimate |
-| model_offsets | block runs in one mismatch sample, then the model with that sample's two comparators | pce_pct, reverse_pct, vce_pct |
-| latch | one extracted active diode walked through start-up, arming, set, blanking, reset and lock, at VCTL 1.0 and 1.6 V | pulses per half cycle, start-up pulses, blanking, OUT-to-GATE delays |
+| model_offsets | block runs in one mismatch sample, then the model with that sample's two comparators and two readers | pce_pct, reverse_pct, vce_pct, reader_offset_mv |
+| latch | one extracted active diode walked through start-up, arming, set, blanking, reset and lock, at VCTL 1.0 and 1.6 V, VADJ held at its preset | pulses per half cycle, start-up pulses, blanking, OUT-to-GATE delays |
+| loop | the extracted pair with forced late and early openings at VCTL 1.0 and 1.6 V, 10 us without pulses, and Vc read at forced VADJ | step_late_mv and step_early_mv (signed Vc steps), coarse steps, sample_ns, drift_steps |
+| stall | the whole rectifier at ss_cold from an output charged to 0.99 V with the tank empty | vce_pct, steady |
 
 The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
 input noise from `.noise` divided by the input slope at switch-off. `make sweep` runs the model over amplitude,
@@ -123,13 +133,18 @@ datasheet's curves and writes its electrical table from the last `make test` and
 
 ## Layout
 
-The active diode is drawn by layout/active_diode.py (gdstk) from one cell each for the switch, the comparator and
-the compensation block, with the primitives in layout/kit.py. It measures 206.8 x 54.6 um (11281 um² of drawn
-area by signoff's figure), passes the kit's KLayout deck and Magic's full rules with no error, and matches its
-schematic in LVS. From left to right: the comparator (its input pair in one row, dummy, MA11, MB11, MA12, MB11,
-MA11, dummy, with the loads matched the same way, and the 20 x 20 um MIM of GA), the compensation block (pfets in
-one n-well row at VCTL, nfets below, the start-up device in its own n-well at GATE) and the 1000 um switch in its
-n-well at WELL, with met3 trunks above all three. `make plots` draws doc/layout.png from the built GDS.
+The active diode is drawn by layout/active_diode.py (gdstk) from one cell each for the switch, the comparator, the
+compensation block, the reader and the pump, with the primitives in layout/kit.py and the two-row channel
+router in layout/channel.py. It measures 536.4 x 70.3 um (37716 um² by signoff's figure), passes the kit's KLayout
+deck and Magic's full rules with no error, and matches its schematic in LVS. From left to right: the comparator
+(its input pair in one row, dummy, MA11, MB11, MA12, MB11, MA11, dummy, with the loads matched the same way, and
+the 20 x 20 um MIM of GA), the compensation block (pfets in one n-well row at VCTL, nfets below, the start-up
+device in its own n-well at GATE), the 1000 um switch in its n-well at WELL, the reader (its standard-Vt input
+pair as dummy, M1A, M2A, M2B, M1B, dummy in a ring of its own, the 60 um sample resistor along its top edge) and
+the pump (the 31 x 31 um VADJ capacitor over its devices). The 500 um resistor of the pump's transfer delay runs
+straight along the top and sets the block's width. LATE, EARLY and COARSE join the reader to the pump on short
+met3 straps; the other nets run on met3 trunks above the cells. `make plots` draws doc/layout.png from the built
+GDS.
 
 ![layout](doc/layout.png)
 
@@ -183,13 +198,14 @@ a deliberate test bug, and the run must see it fail the row named. In the run ab
 | bias_startup_gate | the reference's start-up pull-down gate on GND | bias_startup: 5 to 10 us |
 | latch_arm_uncleared | the arming latch left uncleared by ON, in schematic and layout script | latch_pulses: 2 a half cycle |
 | switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 64.0% |
+| reader_inputs_swapped | the reader's input pair on swapped inputs, in schematic and layout script | loop_step_late |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block |
-| layout/ | the gdstk layout of the active diode |
+| layout/ | the gdstk layout of the active diode and its channel router |
 | benches/ | ngspice testbenches, the coil fixture and the generated EMF table |
 | vigrect/ | measurement code, the command benches, the model and its block runs |
 | tools/ | table sweep, EMF search, run tables, delay budget, datasheet plots and electrical table |
