@@ -176,3 +176,50 @@ work, by reading only. The findings and their fixes are below.
      - The layout fault is a slip that LVS compares: the right half of MA11 placed as one finger, so the drawn
        device is 12 um against 16 um.
      - tests/faults/layout_input_finger.patch in signoff/active_diode.toml, caught by lvs (XCMP/XMA11 is W=16 in the schematic and W=12 in the layout).
+   * - 16
+     - A start from zero output at ff_hot and 1.8 V peak with VADJ at the early end of its range: every pulse
+       ends at blanking plus the off path with several mA still flowing, and the tail lifts IN past the 1.95 V
+       rating.
+     - serious
+     - VADJ starts at the fixed design's sink. The capacitor that holds it sits across IB and is shorted to IB
+       while READY is low, so it starts at zero difference whatever IB does as the reference starts. A coarse
+       step serves while three readings agree.
+     - rect from zero output at every corner and peak on the extracted active diode (``signoff run``): the
+       largest IN - VOUT after an opening over the first 40 pulses (first_opening) is at most 100 mV (ff_hot,
+       1.8 V) and max_device_v at most 1.92 V (ss_cold, 1.8 V).
+   * - 18
+     - A reader built from the main comparator's OUT, which lags 3 ns or more on slow signals, so the loop would
+       settle 1.5 to 3 ns late.
+     - serious
+     - A separate clocked latch compares IN with VOUT a fixed delay after GATE rises, with a resolution budget
+       of +-2 mV in 0.5 ns at ss_cold and VCTL 1.0 V and an aperture that moves by at most 0.3 ns over corners.
+     - The loop bench (latch bench's companion) forces late and early openings and reads the sign of each Vc
+       step at every corner (loop_step_late, loop_step_early). The aperture rows are not built: in the reader's
+       own testbench on the schematic, run once outside CI, it decided +-2 mV in 0.58 ns at tt and 1.5 V but
+       2.54 ns at ss_cold and 1.0 V, and its aperture moved from +0.12 to +1.06 ns over corners (listed). In the
+       rect bench at ss_cold and 1.2 V peak the extracted switch-off ends 0.9 to 1.1 ns late with 0.025% reverse
+       charge, limited by the range of Vc rather than the reader (Design failures, compensating offset short of
+       its range at ss_cold).
+   * - 19
+     - Twenty mismatch samples once the loop runs: the loop cancels the comparator's reset offset, so the model's
+       samples all give one lead, while the reader's own offset, which nothing reads, sets the spread.
+     - serious
+     - Reader offset sigma at most 4 mV, its input pair drawn as a common centroid with dummies; each sample's
+       reader offsets are read in a block run of the extracted pair and carried by the model as the reading's
+       threshold.
+     - model_offsets reads both readers' offsets in each of its samples and prints them (reader_offset, within
+       +-15 mV at tt); the model then carries them. The offset bench itself does not print them, since the block
+       run of model_offsets already holds the pair with the sample's mismatch. The reader's own testbench read a
+       sigma of 2.90 mV over 20 samples at tt (schematic). The planted fault swaps the reader's inputs in
+       schematic and layout script and is caught by loop_step_late; a fault that only unbalances the pair is not
+       planted.
+   * - 20
+     - A field drop-out of 20 cycles takes the output to zero and READY low, so the loop is preset again and the
+       hold of VADJ is never exercised, though a 0.42 um pump switch leaks about 30 nA at ff_hot.
+     - serious
+     - The field-step run uses a two-cycle drop-out with READY high, and the hold is shown in a short bench: 10 us
+       without pulses at ff_hot, less than one step of drift.
+     - The loop bench holds the pair 10 us without pulses after its last reading, with DN held high, and
+       loop_hold judges the drift in fine steps at ff_hot: 1.16 steps on the extraction, well under 1 mV of VADJ
+       but against the smallest fine step the bench reads there (0.15 mV of Vc at VCTL 1.0 V), so it is listed.
+       The pump's switches are L 1 um low-Vt pfets (2.5 fA/um at ff_hot). The field-step run is not built.

@@ -385,3 +385,63 @@ plateau only at ff_hot and ff_cold. A VCTL level detector for READY with 45 mV o
 bias block, but its threshold moved about three times as far over corners as the plateau does (0.66 V at tt,
 0.86 V at ss_cold, below the core's own start at ff_hot and fs), so at ss_cold and sf it would hold the
 rectifier in the bridge. It was not kept, and the hand-over stays listed in signoff/pending.
+
+Reader offset of the first cut
+------------------------------
+
+The first reader had a 12/0.5 um low-Vt nfet pair and 2/0.15 um cross-coupled nfets. Over 20 fixed-seed samples
+at tt, 9 read an offset beyond +-8 mV (the reader's own testbench, schematic), against a sigma budget of 4 mV.
+The pair itself was the larger part: at the latch's current density a low-Vt pair mismatched by about 4.8 mV
+sigma against 2.7 mV for a standard-Vt pair of the same size. The pair is now standard-Vt, 24/0.5 um in two halves
+each, the cross-coupled nfets 4/0.15 um, and 36 fF of MIM on each of its drains stretches the integration so
+that the latch refers less than half of its mismatch to the input: sigma 2.90 mV and at most 6.5 mV over the
+same 20 samples. It costs power (14 uW at tt and 1.5 V peak for the reader alone) and speed at ss_cold.
+
+Loop wiring through the top channel
+-----------------------------------
+
+The first drawing of the loop ran the reader's outputs, its sample clock and the pump's delay nodes through the
+active diode's top channel. The extraction put 86 and 88 fF on LATE and EARLY, 70 fF on COARSE, 43 fF on SAMPLE
+and 60 fF on the pump's delay return, and on the whole rectifier at ss_cold and 1.2 V peak the loop ran down to
+VADJ 50 mV below IB with the switch opening 4 to 6 ns late. LATE, EARLY and COARSE now run on short straps
+between the reader and the pump (42, 39 and 34 fF), SAMPLE is only labelled at the reader (27 fF), and each
+delay resistor sits at its own devices.
+
+Pump interlock too slow on the drawn block
+------------------------------------------
+
+The first pump ran one sequence per reading: release the reset of its sharing nodes, precharge SHU behind an
+interlock that waited for every transfer gate, share, and reset again. On the extraction at ss_cold and VCTL
+1.0 V the reset let go 11 ns after the reading and the precharge then lasted 3 ns at a weak gate drive, so UP
+steps were lost while DN steps were not (rect, extracted, 1.2 V peak). SHU and SHUC are now held at VCTL, and
+SHD and SHDC at ground, whenever no reading is being served, and the sequence only times the transfer.
+
+Reader reset held past the conduction pulse
+-------------------------------------------
+
+With the wiring shortened, the loop on the extraction at ss_cold and 1.2 V peak still held VADJ still. The reader's
+clock gate pulled GB up through 0.42 um pfets into 30 fF of wire, so GB rose 8 ns after GATE fell, and 0.5 um
+precharge devices refilled the 36 fF on each latch drain. Within a 12 ns conduction pulse the latch was never
+reset, LATE stayed high from one pulse to the next, and the pump, which steps once per edge, saw no new reading.
+The clock gate's pull-ups are 2 um and the precharge devices 2 um (drains) and 1 um (outputs). The same run then
+moved VADJ up steadily and ended with 0.025% reverse charge.
+
+Sample delay on the early side
+------------------------------
+
+With an 80 um sample resistor the loop settled with the switch-off 1.3 to 1.6 ns ahead of the current's zero at tt
+and 2.0 ns at ss_cold (rect, schematic, 1.2 V peak), at or past the 1.5 ns end of the lead window, since the
+reader's delay and aperture grow at ss_cold (ts 4.0 ns at VCTL 1.0 V against 2.25 ns at tt and 1.5 V). At 60 um
+the same runs gave 1.03 to 1.51 ns at tt, 1.66 to 1.73 ns at ss_cold and 0.00 to 0.56 ns at ff_hot and 1.8 V
+peak. One RC cannot hold the window at both ends; the spread is the reader's, and it stays listed.
+
+Compensating offset short of its range at ss_cold
+-------------------------------------------------
+
+On the extracted block at ss_cold and 1.2 V peak the loop raised VADJ steadily after READY but had not settled by
+the end of the 6 us run, with VADJ 130 mV above IB and the switch-off still 0.9 to 1.1 ns late (0.025% reverse
+charge, VCE 79.88%). Two things slow it there. The comparator's Vc flattens with VADJ at ss_cold and VCTL 1.0 V
+(76 mV at 150 mV above IB, 89 mV with VADJ at VCTL, against a plan range of at least 120 mV), because the sink
+through the 0.42 um OFS switch approaches the input branch's 10 uA. The pump's UP step shares charge from VCTL,
+so it shrinks as VADJ rises towards a low VCTL (about 1 mV of VADJ, 0.3 mV of Vc, per fine step). Neither is
+mended; settle and the lead window at ss_cold stay listed.

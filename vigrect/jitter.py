@@ -52,7 +52,8 @@ RIN INS IN 1 noisy=0
 * switch itself the well floats on leakage at this bias, and the operating point then depended
 * on the solver's history.
 XBIAS VCTL IBA IBB READY 0 bias
-XCMP IN VCTL OFS OUT VCTL IN IBA 0 comparator
+* VADJ held at its preset, on IBA
+XCMP IN VCTL OFS OUT VCTL IN IBA IBA 0 comparator
 * the other comparator's reference diode on IBB
 XLOAD IBB IBB 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,8 +70,8 @@ XNCMPB CMPB OUT 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPCMPB CMPB OUT VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR2 0 CMPB 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR2 0 CMPB 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPR2 VCTL CMPB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNS1 0 OUT 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15

@@ -26,19 +26,23 @@ SETTLE = 300e-9
 # high and left VADJ 0.2 V below IB (tt, 1.0 V).
 RISE = 200e-9
 ARM = 30e-9
-PLATEAU = 0.09
+# The plateau holds the latch through blanking, so it must stay above the largest Vc the
+# loop reaches. At 90 mV the extracted pair at tt and VCTL 1.29 V opened on the plateau
+# once VADJ had risen 50 mV above IB, and the reader saw the drop instead of the hold.
+PLATEAU = 0.2
 BLANK_HOLD = 15e-9
 # The comparator resets slowly at small overdrive: with IN held 20 mV above VOUT it took
-# 11 ns and more at tt and VCTL 1.0 V, so each hold lasts 40 ns.
-HOLD = 40e-9
-LATE, EARLY = -0.04, 0.012
+# 11 to 20 ns at tt and VCTL 1.0 V, so each hold lasts 60 ns.
+HOLD = 60e-9
+# The early hold stays clear of a reader offset of 15 mV, the row's limit, and below the
+# smallest Vc of the steps (about 40 mV).
+LATE, EARLY = -0.04, 0.025
 
 # the reader's offset: hold levels on both sides of zero, alternating so that VADJ stays near
 # its start and the reset threshold above the highest level. The ladder reads the offset
-# within 1 mV out to 6 mV and 1.5 mV out to 15 mV, the row's limit; beyond it the reading
-# fails. Every pulse costs about 0.1 CPU-minute on the extracted pair, and model_offsets
-# runs it 80 times.
-OFFSET_HOLDS = [1e-3 * v for v in (2, 4, 6, 9, 12, 15)]
+# within 1.5 mV out to 6 mV and 2.5 mV out to 15 mV, the row's limit. Every pulse costs
+# about 0.1 CPU-minute on the extracted pair, and model_offsets runs it 80 times.
+OFFSET_HOLDS = [1e-3 * v for v in (3, 6, 10, 15)]
 
 # steps: the first two readings of a run of agreeing ones are fine, the third coarse
 RUN = 3
@@ -216,14 +220,20 @@ def reader_offset_mv(pulses):
     """IN - VOUT at which the reading turns from late to early, in mV.
 
     The hold levels bracket it; with a few mV of hysteresis or noise the latest late and
-    the earliest early readings overlap, and their midpoint stands.
+    the earliest early readings overlap, and their midpoint stands. An offset beyond the
+    ladder reads as the ladder's end plus half its last step, with a note, so that its
+    row fails and the model still gets a bound rather than nothing.
     """
+    holds = sorted({abs(p["hold"]) for p in pulses})
+    beyond = 1e3 * (holds[-1] + (holds[-1] - holds[-2]) / 2)
     lates = [p["hold"] for p in pulses if p["late"]]
     earlies = [p["hold"] for p in pulses if not p["late"]]
     if not lates:
-        raise MeasureError(f"every reading early down to {1e3 * min(p['hold'] for p in pulses):+.0f} mV")
+        sys.stderr.write(f"reader offset below -{1e3 * holds[-1]:.0f} mV: every reading early\n")
+        return -beyond
     if not earlies:
-        raise MeasureError(f"every reading late up to {1e3 * max(p['hold'] for p in pulses):+.0f} mV")
+        sys.stderr.write(f"reader offset above +{1e3 * holds[-1]:.0f} mV: every reading late\n")
+        return beyond
     return 1e3 * 0.5 * (max(lates) + min(earlies))
 
 
@@ -342,17 +352,8 @@ def bench(folder, header, netlist, levels=LEVELS):
 
 
 def main(argv):
-    try:
-        figures = bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    except (KeyError, OSError, RuntimeError, ValueError) as error:
-        sys.stderr.write(f"loop: {' '.join(str(error).split()) or type(error).__name__}\n")
-        return 1
-    for name, value in figures:
-        if not np.isfinite(value):
-            sys.stderr.write(f"loop: {name} is {value}\n")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.report("loop", lambda: bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                                os.environ["SIGNOFF_NETLIST"]))
 
 
 if __name__ == "__main__":

@@ -169,17 +169,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.stderr.write(f"usage: python3 -m vigrect.modelbench {{{','.join(BENCHES)}}}\n")
         return 1
-    try:
-        figures = BENCHES[argv[1]]()
-    except (KeyError, OSError, RuntimeError, ValueError) as error:
-        sys.stderr.write(f"{argv[1]}: {' '.join(str(error).split()) or type(error).__name__}\n")
-        return 1
-    for name, value in figures:
-        if not np.isfinite(value):
-            sys.stderr.write(f"{argv[1]}: {name} is {value}\n")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.report(argv[1], BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """One batch ngspice run of a deck written into a run folder."""
 
+import math
 import os
 import subprocess
+import sys
 
 
 def run(folder, deck, text, product, log=None):
@@ -17,3 +19,18 @@ def run(folder, deck, text, product, log=None):
     if done.returncode != 0 or not os.path.exists(path):
         raise RuntimeError(f"ngspice failed on {deck} in {folder} (exit {done.returncode}), see {log}")
     return path
+
+
+def report(bench, compute):
+    """Print the (name, value) pairs that compute returns; 1 when it raises or a value is not a number."""
+    try:
+        figures = compute()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        sys.stderr.write(f"{bench}: {' '.join(str(error).split()) or type(error).__name__}\n")
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            sys.stderr.write(f"{bench}: {name} is {value}\n")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -32,71 +32,69 @@ the comparators. Everything runs from the rectified output.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vigrect.toml` as CI runs it on a clean clone, with the
-active diode drawn and extracted (capacitance only) in both positions and the other blocks (nlower, bulk
-switches, reference) as schematics. The EMF is set at tt for each loaded peak on that extraction and held at the
-other corners, so the measured peak differs there. The rectifier starts from zero output in every run, and the
-figures are taken over the last 10 carrier cycles of a 5 us transient at 1.0 and 1.2 V peak and a 4 us one
-above (on the runs below, cutting 1.5 and 1.8 V from 5 to 4 us moved no figure by more than 0.03 points).
+The figures below come from `signoff run signoff/vigrect.toml` on this design, with the active diode (switch,
+comparator, compensation, reader and pump) drawn and extracted (capacitance only) in both positions and the
+other blocks (nlower, bulk switches, reference) as schematics, and from `signoff sim` of the latch, loop,
+stall, model and model_offsets benches where the table says so. The EMF is set at tt for each loaded peak on the
+fixed design's extraction and held at the other corners, so the measured peak differs there. The rectifier
+starts from zero output in every run, and the figures are taken over the last 10 carrier cycles of a 6 us
+transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_us to fail.
 
 | row | limit | worst figure (extracted) | status |
 |---|---|---|---|
-| main_tt: PCE at 1.5 V, tt | at least 75% | 78.0% | met |
-| main: VCE at 1.5 V | at least 80% | 87.4% (ss_cold) | met |
-| vce_1v2: VCE at 1.2 V | at least 80% | 79.96% (ss_cold) | missed, listed |
-| pce_1v8: PCE at 1.8 V | at least 75% | 75.5% (ff_hot) | met |
-| reverse_1v2: reverse charge at 1.2 V | at most 2% | 4.96% (ss_cold) | missed, listed |
-| reverse_1v8: reverse charge at 1.8 V | at most 2% | 0.27% (ss_cold) | met |
-| startup_1v2: t90 at 1.2 V | at most 10 us | 1.95 us (ss_cold) | met |
-| controller_power at 1.5 V, tt | at most 400 uW | 329 uW | met |
-| comparator_offset, 20 samples at tt | within 15 mV | -5.0 to +9.2 mV | met |
-| comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | -5.0 to +9.2 mV | met |
-| bias_startup (schematic) | at most 2 us | 0.60 us (ss_cold) | met |
-| vce_1v8_stretch | at least 90% | 89.9% (ss_cold) | missed (stretch) |
-| operation_1v0_stretch | at least 80% at 1.0 V, tt | no figure: the controller never takes over | missed (stretch) |
-| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | 2.40 points (ss_cold, 1.2 V); 0.29 to 0.82 elsewhere | met |
-| model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 79.17% | met |
-| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 79.33% | met |
-| project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.51% | met |
-| project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 8.4 to 13.6% | missed, listed |
-| project: latch_pulses and latch_startup (latch bench) | one pulse a half cycle; none while READY is low | 1 and 0 at every corner | met |
-| project: latch_blanking | 1.5 to 3 ns | 1.20 (ff_hot) to 4.98 ns (ss_cold) | missed, listed |
-| project: latch_set_delay, OUT rising to GATE falling | at most 1.5 ns | 1.08 ns (ss_cold) | met |
-| project: latch_reset_delay, OUT falling to GATE rising | at most 2.0 ns | 2.71 ns (ss_cold), 2.18 ns (tt) | missed, listed |
-| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.203, 1.505, 1.804 V met; no figure at 1.0 V | listed at 1.0 V |
-| project: largest device voltage at 1.2 and 1.8 V | at most 1.95 V | 1.848 V (ss_cold, 1.8 V) | met |
+| main_tt: PCE at 1.5 V, tt | at least 75% | 75.46% | met |
+| main: VCE at 1.5 V | at least 80% | 86.6% (ss_cold) | met |
+| vce_1v2: VCE at 1.2 V | at least 80% | 79.88% (ss_cold) | missed, listed |
+| pce_1v8: PCE at 1.8 V | at least 75% | 73.02% (ff_hot) | missed, listed |
+| reverse_1v2: reverse charge at 1.2 V | at most 2% | 0.30% (ff_hot) | met |
+| reverse_1v8: reverse charge at 1.8 V | at most 2% | 0.25% (ff_hot) | met |
+| startup_1v2: t90 at 1.2 V | at most 10 us | 2.73 us (ss_cold) | met |
+| controller_power at 1.5 V, tt | at most 400 uW | 365 uW | met |
+| comparator_offset, 20 samples at tt | within 15 mV | -7.4 to +11.4 mV | met |
+| comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 11.39 mV | met |
+| vce_1v8_stretch | at least 90% | 89.4% (ss_cold) | missed (stretch) |
+| operation_1v0_stretch | at least 80% at 1.0 V, tt | 54.6% | missed (stretch) |
+| project: lead_window, lead at 1.2 and 1.8 V | 0.3 to 1.5 ns | -1.09 ns (ss_cold, 1.2 V) to 3.10 ns (tt, 1.8 V) | missed, listed |
+| project: settle, READY to the last unsettled pulse | at most 3 us | 4.96 us (ff_hot, 1.2 V) | missed, listed |
+| project: first_opening, largest IN - VOUT after an opening, first 40 pulses | at most 300 mV | 99.9 mV (ff_hot, 1.8 V) | met |
+| project: largest device voltage | at most 1.95 V | 1.918 V (ss_cold, 1.8 V) | met |
 | project: pulses per half cycle | exactly 1 | 1 at every corner and peak from 1.2 V | met |
+| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.192, 1.480, 1.769 V met; 1.053 V at 1.0 V | listed at 1.0 V |
+| project: latch_pulses and latch_startup (latch bench) | one pulse a half cycle; none while READY is low | 1 and 0 at every corner | met |
+| project: latch_blanking | 1.5 to 3 ns | 1.30 (ff_hot) to 3.83 ns (ss_cold) | missed, listed |
+| project: latch_set_delay | at most 1.5 ns | 1.11 ns (ss_cold) | met |
+| project: latch_reset_delay | at most 2.0 ns | 2.47 ns (ss_cold) | missed, listed |
+| project: loop_step_late and loop_step_early, signed Vc step after a forced opening (loop bench) | above +0.1 and below -0.1 mV | +0.16 and -0.12 mV (ff_hot) | met |
+| project: loop_hold, VADJ drift in 10 us without pulses, ff_hot (loop bench) | at most 1 fine step | 1.16 steps | missed, listed |
+| project: stall_vce, from 0.99 V with the tank empty, ss_cold, 1.2 V (stall bench) | at least 80% | 62.0% (VOUT 0.81 V) | missed, listed |
+| project: stall_steady | steady | steady | met |
 | project: reference current and READY (schematic) | 2 to 10 uA, READY above 0.5 V | 4.36 to 5.71 uA, READY 1.00 V | met |
 
 The rect bench at each corner and peak (extracted active diode, `signoff run`):
 
 | figure | tt 1.2 V | tt 1.5 V | tt 1.8 V | ss_cold 1.2 V | ss_cold 1.5 V | ss_cold 1.8 V | ff_hot 1.2 V | ff_hot 1.5 V | ff_hot 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|
-| measured input peak (V) | 1.203 | 1.505 | 1.804 | 1.255 | 1.546 | 1.841 | 1.137 | 1.436 | 1.728 |
-| VCE (%) | 83.1 | 88.3 | 90.6 | 79.96 | 87.4 | 89.9 | 84.7 | 89.1 | 91.3 |
-| PCE (%) | 75.6 | 78.0 | 78.8 | 75.5 | 79.4 | 80.0 | 72.5 | 74.5 | 75.5 |
-| reverse charge (%) | 0.002 | 0.002 | 0.002 | 4.96 | 0.000 | 0.27 | 0.31 | 0.28 | 0.26 |
-| t90 (us) | 1.55 | 1.43 | 1.36 | 1.95 | 1.43 | 1.32 | 1.51 | 1.40 | 1.36 |
-| controller power (uW) | 170 | 329 | 523 | 138 | 294 | 477 | 206 | 386 | 601 |
-| largest device voltage (V) | 1.370 | 1.505 | 1.811 | 1.714 | 1.787 | 1.848 | 1.137 | 1.437 | 1.765 |
-| input overshoot (mV) | 230 | 215 | 219 | 280 | 235 | 236 | 199 | 194 | 199 |
-| switch-off lead (ns) | -0.49 | 0.65 | 0.67 | -3.05 | -0.49 | -1.03 | 0.61 | 1.76 | 2.17 |
-| ripple (mV) | 66 | 89 | 109 | 71 | 89 | 109 | 65 | 89 | 111 |
+| measured input peak (V) | 1.192 | 1.480 | 1.769 | 1.249 | 1.523 | 1.809 | 1.119 | 1.408 | 1.691 |
+| VCE (%) | 81.5 | 87.6 | 90.1 | 79.88 | 86.6 | 89.4 | 83.3 | 88.6 | 90.9 |
+| PCE (%) | 72.3 | 75.5 | 76.3 | 74.2 | 76.8 | 77.5 | 69.0 | 72.0 | 73.0 |
+| reverse charge (%) | 0.002 | 0.002 | 0.002 | 0.025 | 0.000 | 0.000 | 0.30 | 0.27 | 0.25 |
+| t90 (us) | 1.58 | 1.43 | 1.40 | 2.73 | 1.55 | 1.43 | 1.51 | 1.43 | 1.36 |
+| controller power (uW) | 191 | 365 | 581 | 166 | 333 | 540 | 229 | 425 | 665 |
+| largest device voltage (V) | 1.362 | 1.544 | 1.894 | 1.712 | 1.795 | 1.918 | 1.158 | 1.486 | 1.824 |
+| input overshoot (mV) | 247 | 225 | 228 | 279 | 246 | 245 | 213 | 200 | 204 |
+| switch-off lead, window (ns) | 2.54 to 2.59 | 1.74 to 2.85 | 1.04 to 3.10 | -1.09 to -0.92 | 1.80 to 2.75 | 1.46 to 3.04 | 2.07 to 2.65 | 1.07 to 2.52 | 0.60 to 2.78 |
+| settle (us) | 2.68 | 4.76 | 4.91 | 3.39 | 4.67 | 4.86 | 4.96 | 4.83 | 4.92 |
+| first opening (mV) | 36 | 77 | 96 | -65 | 85 | 99 | 58 | 72 | 100 |
 
-At 1.0 V peak and tt the controller never takes over on the extraction: the bridge stays in its start-up mode
-and the rect post finds no switch pulse, so that run gives no figure. The late switch-off at ss_cold and 1.2 V
-peak, where the comparator at VCTL 1.0 V trips only after the input has crossed the output, is the open design
-problem; doc/failures.rst records the attempts. Whole-rectifier mismatch (doc/mismatch.rst, 20 samples at
-tt and ss_cold, 1.2 V peak) and the corner crossings (doc/crossings_rect.rst, doc/crossings_offset.rst,
-doc/crossings_bias.rst: ss 70 C, ff 0 C, sf and fs) were run once on the schematic outside CI. Every sample and
-every crossing meets the locked rows there (reverse charge at most 0.12%, VCE at least 86%, PCE at 1.8 V at
-least 77.2%, largest device voltage 1.898 V), but the schematic carries no wiring and switches off about 3 ns
-earlier at ss_cold than the extracted block, so these runs do not stand in for the extraction. The same
-mismatch run on the extraction (`make mismatch_drawn`, doc/mismatch_drawn.rst) meets the rows at tt (reverse
-charge at most 0.51%, VCE 82.7 to 83.4%), but at ss_cold 5 of the 20 samples stall at 0.65 to 0.67 V from zero
-output, a sixth is not steady by the end of the run, and the 14 others have 2.7 to 6.5% reverse charge (listed
-in signoff/pending). The delay budget
-of the switching path is in doc/timing.rst.
+The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.025% now)
+but costs efficiency: the reader and pump add about 30 uW to each active diode's controller at 1.8 V, and the
+drawn reader's sample delay makes the loop settle with the switch-off 1 to 3 ns early from tt upwards, so PCE at
+ff_hot and 1.8 V falls from 75.5% to 73.0% (Design failures, sample delay on the early side). At ss_cold the loop
+is still climbing at the end of the run, held back by the comparator's Vc range and the pump's small UP step at
+low VCTL. The controller's minimum supply and the hand-over are in doc/low_supply.rst. The mismatch runs
+(doc/mismatch.rst, doc/mismatch_drawn.rst) and the corner crossings (doc/crossings_*.rst) were made on the fixed
+sink and have not been run on this design. The delay budget of the switching path is in doc/timing.rst, also from
+the fixed sink.
 
 What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`. The design's
 failures and fixes are in doc/failures.rst, and the plan's review in doc/design_review.rst.
