@@ -52,6 +52,11 @@ transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_u
 | controller_power at 1.5 V, tt | at most 400 uW | 365 uW | met |
 | comparator_offset, 20 samples at tt | within 15 mV | -7.4 to +11.4 mV | met |
 | comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 11.39 mV | met |
+| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.06 to 1.46 points elsewhere | missed, listed |
+| model_offsets: model PCE with each sample's offsets, 20 samples, 1.5 V | at least 72% | 72.57% (ff_hot, first 2 samples) | see the last CI run |
+| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.24% | met |
+| project: model_offsets_reverse_ss, model reverse charge, 20 samples, ss_cold, 1.2 V | at most 2% | 1.94% in the first 2 samples | listed |
+| project: reader_offset, both readers of each sample, tt, 1.5 V (model_offsets) | within 15 mV | 0 to 10.5 mV in the first 2 samples | see the last CI run |
 | vce_1v8_stretch | at least 90% | 89.4% (ss_cold) | missed (stretch) |
 | operation_1v0_stretch | at least 80% at 1.0 V, tt | 54.6% | missed (stretch) |
 | project: lead_window, lead at 1.2 and 1.8 V | 0.3 to 1.5 ns | -1.09 ns (ss_cold, 1.2 V) to 3.10 ns (tt, 1.8 V) | missed, listed |
