@@ -207,8 +207,9 @@ work, by reading only. The findings and their fixes are below.
      - Reader offset sigma at most 4 mV, its input pair drawn as a common centroid with dummies; each sample's
        reader offsets are read in a block run of the extracted pair and carried by the model as the reading's
        threshold.
-     - model_offsets reads both readers' offsets in each of its samples and prints them (reader_offset, within
-       +-15 mV at tt); the model then carries them. The offset bench itself does not print them, since the block
+     - model_offsets reads both readers' offsets in each of its samples and prints them (reader_offset: -4.5 to
+       +12.5 mV over the 20 samples at tt, limit 15 mV); the model carries them, and its reverse charge at ss_cold
+       and 1.2 V peak is at most 1.97% over the 20 samples (model_offsets_reverse_ss, limit 2%). The offset bench itself does not print them, since the block
        run of model_offsets already holds the pair with the sample's mismatch. The reader's own testbench read a
        sigma of 2.90 mV over 20 samples at tt (schematic). The planted fault swaps the reader's inputs in
        schematic and layout script and is caught by loop_step_late; a fault that only unbalances the pair is not

@@ -32,10 +32,9 @@ the comparators. Everything runs from the rectified output.
 
 ## Results
 
-The figures below come from `signoff run signoff/vigrect.toml` on this design, with the active diode (switch,
+The figures below come from `signoff run signoff/vigrect.toml` on this design as CI ran it, with the active diode (switch,
 comparator, compensation, reader and pump) drawn and extracted (capacitance only) in both positions and the
-other blocks (nlower, bulk switches, reference) as schematics, and from `signoff sim` of the latch, loop,
-stall, model and model_offsets benches where the table says so. The EMF is set at tt for each loaded peak on the
+other blocks (nlower, bulk switches, reference) as schematics. The EMF is set at tt for each loaded peak on the
 fixed design's extraction and held at the other corners, so the measured peak differs there. The rectifier
 starts from zero output in every run, and the figures are taken over the last 10 carrier cycles of a 6 us
 transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_us to fail.
@@ -52,11 +51,12 @@ transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_u
 | controller_power at 1.5 V, tt | at most 400 uW | 365 uW | met |
 | comparator_offset, 20 samples at tt | within 15 mV | -7.4 to +11.4 mV | met |
 | comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 11.39 mV | met |
-| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.06 to 1.46 points elsewhere | missed, listed |
-| model_offsets: model PCE with each sample's offsets, 20 samples, 1.5 V | at least 72% | 72.57% (ff_hot, first 2 samples) | see the last CI run |
-| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.24% | met |
-| project: model_offsets_reverse_ss, model reverse charge, 20 samples, ss_cold, 1.2 V | at most 2% | 1.94% in the first 2 samples | listed |
-| project: reader_offset, both readers of each sample, tt, 1.5 V (model_offsets) | within 15 mV | 0 to 10.5 mV in the first 2 samples | see the last CI run |
+| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.06 to 1.46 points at the five other points | missed, listed |
+| model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 76.16% | met |
+| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.23% | met |
+| project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.0022% | met |
+| project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 1.97% (sample 3) | met |
+| project: reader_offset, both readers of each of 20 samples, tt, 1.5 V (model_offsets) | within 15 mV | -4.5 to +12.5 mV | met |
 | vce_1v8_stretch | at least 90% | 89.4% (ss_cold) | missed (stretch) |
 | operation_1v0_stretch | at least 80% at 1.0 V, tt | 54.6% | missed (stretch) |
 | project: lead_window, lead at 1.2 and 1.8 V | 0.3 to 1.5 ns | -1.09 ns (ss_cold, 1.2 V) to 3.10 ns (tt, 1.8 V) | missed, listed |
@@ -181,27 +181,24 @@ The project needs `signoff`, its sign-off tool (`signoff help`). It runs the ben
 means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or
 not built yet; `make test` prints it.
 
-CI runs `make setup test` through .ci/run. On a clean clone with an empty HOME it took 11 minutes 17 seconds on 8
-cores, 74.0 CPU-minutes of user time and 0.8 of system time, against a budget of about 150. It ended with
-SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN for signoff/vigrect.toml (22 of 28 items passed,
-every open item listed; 4 of 4 planted faults caught). Summed over the run folders, the ten extracted rect runs
-took 27.1 minutes, the six model runs 18.9, the 41 model_offsets runs 15.6 and the 20 offset samples 3.1. An
-earlier CI run, with the model's first version, took 30 minutes 42 seconds and 210.8 CPU-minutes on this
-machine; the model bench's cuts since then were estimated at about 25 CPU-minutes, and the rest of the
-difference is not explained (the figures of the two runs agree). The budget holds here with room for a host about
-twice as slow; a host as slow as that earlier run would exceed it.
+CI runs `make setup test` through .ci/run, which prints its own CPU time at the end. On a clean clone with an
+empty HOME it took 64 minutes 9 seconds on 8 cores, 429.3 CPU-minutes of user time and 1.6 of system time. One
+rect run at tt and 1.5 V peak alone took 10.1 CPU-minutes (606 s user, 2 s system) on the same host, so CI came to about 42.5 rect-run
+units, past the budget of 25. The adaptive loop roughly doubled the device count of each active diode, and each
+model_offsets sample now adds a block run of the loop. It ended with SIGNOFF PASS for signoff/active_diode.toml and
+SIGNOFF OPEN for signoff/vigrect.toml (27 of 37 rows met, every open item listed; 5 of 5 planted faults caught).
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
 a deliberate test bug, and the run must see it fail the row named. In the run above:
 
 | fault | what it changes | caught by |
 |---|---|---|
-| comparator_input_width | comparator input device MB11 32 um wide, in schematic and layout script | comparator_offset: 47.1 to 57.7 mV over the 20 samples |
+| comparator_input_width | comparator input device MB11 32 um wide, in schematic and layout script | comparator_offset: 44.1 to 59.7 mV over the 20 samples |
 | layout_input_finger (signoff/active_diode.toml) | the right half of MA11 drawn as one finger, in the layout script alone | LVS: W=16 in the schematic, 12 in the layout |
 | bias_startup_gate | the reference's start-up pull-down gate on GND | bias_startup: 5 to 10 us |
-| latch_arm_uncleared | the arming latch left uncleared by ON, in schematic and layout script | latch_pulses: 2 a half cycle |
-| switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 64.0% |
-| reader_inputs_swapped | the reader's input pair on swapped inputs, in schematic and layout script | loop_step_late |
+| latch_arm_uncleared | the arming latch left uncleared by ON, in schematic and layout script | latch_pulses: 2 to 3 a half cycle |
+| switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 65.9% |
+| reader_inputs_swapped | the reader's input pair on swapped inputs, in schematic and layout script | loop_step_late: -2.6 to -5.7 mV |
 
 ## Layout of the project
 
