@@ -51,7 +51,7 @@ transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_u
 | controller_power at 1.5 V, tt | at most 400 uW | 365 uW | met |
 | comparator_offset, 20 samples at tt | within 15 mV | -7.4 to +11.4 mV | met |
 | comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 11.39 mV | met |
-| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.06 to 1.46 points at the five other points | missed, listed |
+| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.06 to 1.46 points at the five other points (0.99 at ff_hot, 1.2 V) | missed, listed |
 | model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 76.16% | met |
 | project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.23% | met |
 | project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.0022% | met |
