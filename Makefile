@@ -79,7 +79,7 @@ crossings:
 	$(PYTHON) tools/runtable.py build/crossings/blocks --bench offset --figures offset_mv,offset_reset_mv,vc_mv \
 		--out doc/crossings_offset.rst --title "Corner crossings: comparator offset" \
 		--intro "The offset bench on the schematic, no mismatch, at the corner crossings (make crossings)."
-	$(PYTHON) tools/runtable.py build/crossings/blocks --bench bias_start --figures t_start_us,iref_ua,ready_v \
+	$(PYTHON) tools/runtable.py build/crossings/blocks --bench bias_start --figures t_start_us,iref_ua,ready_v,ready_iref_ua \
 		--out doc/crossings_bias.rst --title "Corner crossings: bias reference start-up" \
 		--intro "The bias_start bench on the schematic at the corner crossings (make crossings)."
 

@@ -42,5 +42,12 @@ wrdata bias_start_1us.dat time v(vctl) i(viref) v(ready)
 alter @vramp[pwl] = [ 0 0 100u 1.0 ]
 tran 20n 110u 0 50n
 wrdata bias_start_100us.dat time v(vctl) i(viref) v(ready)
+
+* supply collapse: up in 1 us, down for 2.5 us as the output decays through RL·CL (470 ns)
+* after the field goes, and back in 0.5 us to 0.79 V, the bridge's plateau at 1.2 V peak and
+* ss_cold. The nodes keep whatever charge the collapse leaves them.
+alter @vramp[pwl] = [ 0 0 1u 1 3.5u 1 3.75u 0.5875 4u 0.3451 4.25u 0.2028 4.5u 0.1191 4.75u 0.06998 5u 0.04111 5.25u 0.02415 5.5u 0.01419 5.75u 0.008335 6u 0.004897 6.5u 0.79 ]
+tran 2n 14u 0 5n
+wrdata bias_start_gap.dat time v(vctl) i(viref) v(ready)
 .endc
 .end

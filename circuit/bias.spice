@@ -35,17 +35,39 @@ XMPB IBB VP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8
 + ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * start-up
-* MSU holds S high while VN is low. With its gate on VN it fades as the core
-* comes up (0.3 uA at 1.65 V), so the sense device wins with margin.
-* w 0.5 um: the 0.42 um bin warns of a negative Pdibl2 at ss
-XMSU S VN VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-* copy of MN1
-XMSS S VN GND GND sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2
+* S stays high, and MSI pulls VP down, until the core carries its current. The
+* test is a ratio of two currents on VN, so it holds whatever charge a collapse
+* of VCTL left there. With no current MRD and MSD carry the same per width; at
+* the operating point MSD, with no resistor under it, carries 10 to 20 times more.
+* copy of MN2 over twice its resistor
+XMRD X VN RR GND sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4
++ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XRR1 RR RR1 GND sky130_fd_pr__res_high_po w=0.69 l=44
+XRR2 RR1 RR2 GND sky130_fd_pr__res_high_po w=0.69 l=44
+XRR3 RR2 RR3 GND sky130_fd_pr__res_high_po w=0.69 l=44
+XRR4 RR3 RR4 GND sky130_fd_pr__res_high_po w=0.69 l=44
+XRR5 RR4 RR5 GND sky130_fd_pr__res_high_po w=0.69 l=44
+XRR6 RR5 RR6 GND sky130_fd_pr__res_high_po w=0.69 l=44
+XRR7 RR6 RR7 GND sky130_fd_pr__res_high_po w=0.69 l=44
+XRR8 RR7 GND GND sky130_fd_pr__res_high_po w=0.69 l=44
+* its current onto S at a quarter
+* L 4 um: at 1 um DIBL about doubled the copy at VCTL 1.0 V
+XMPX X X VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* MSU alone cannot follow a ramp at low VCTL, and S would lag far enough for
-* READY to rise with the core still off. The cap is about four times the
-* node's own capacitance, so S tracks VCTL from the start.
+XMPY S X VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trips at a current ratio of 32 x 0.25 / 2.5 = 3.2: with no current the pull-up
+* is 3.2 times ahead, at the operating point MSD 3.1 times or more (ss_hot)
+XMSD S VN GND GND sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
+* holds S up while READY is low, where all the currents above may be leakage,
+* and lets go once READY is high, which gives the test its hysteresis
+* w 0.5 um: the 0.42 um bin warns of a negative Pdibl2 at ss
+XMSU S READY VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The pull-ups alone cannot follow a ramp at low VCTL, and S would lag far
+* enough for READY to rise with the core still off. The cap is about four times
+* the node's own capacitance, so S tracks VCTL from the start.
 XCS S VCTL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * pulls VP down while S is high
 XMSI VP S GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
@@ -65,6 +87,7 @@ XMRP READY S VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 CVP VP 0 3f
 CVN VN 0 2f
 CS S 0 1f
+CX X 0 1f
 * each output runs about 150 um of met2 to its comparator
 CIBA IBA 0 8f
 CIBB IBB 0 8f

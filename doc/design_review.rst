@@ -224,3 +224,8 @@ work, by reading only. The findings and their fixes are below.
        loop_hold judges the drift in fine steps at ff_hot: 1.16 steps on the extraction, well under 1 mV of VADJ
        but against the smallest fine step the bench reads there (0.15 mV of Vc at VCTL 1.0 V), so it is listed.
        The pump's switches are L 1 um low-Vt pfets (2.5 fA/um at ff_hot). The field-step run is not built.
+   * - 21
+     - Field gap emptying the output at ss_cold: the reference keeps VN, READY rises half on, output stalls.
+     - serious
+     - Start-up held by a replica current ratio; READY waits.
+     - restart rows at every corner; bias_start collapse case.

@@ -445,3 +445,23 @@ charge, VCE 79.88%). Two things slow it there. The comparator's Vc flattens with
 through the 0.42 um OFS switch approaches the input branch's 10 uA. The pump's UP step shares charge from VCTL,
 so it shrinks as VADJ rises towards a low VCTL (about 1 mV of VADJ, 0.3 mV of Vc, per fine step). Neither is
 mended; settle and the lead window at ss_cold stay listed.
+
+Restart after a field gap
+-------------------------
+
+With the field taken away for 2.5 us after a start from zero and then given back (restart, schematic blocks and
+extracted active diode, ss_cold, 1.2 V peak), the rectifier stalled at 0.716 V against 0.997 V for the plain
+start, with 53.9% VCE and 43% reverse charge. The collapse left VN at 0.32 V, since it drains only through
+MN1's subthreshold current. The old start-up node was pulled up by a weak pfet and down by a copy of MN1, so
+the retained VN held it low as VCTL came back. MSI then pulled VP down slowly and READY rose with the core
+half on. In bias_start, with VCTL decayed over 2.5 us and brought back to 0.79 V, READY rose with 0.04 uA and
+the current needed 5.6 us.
+
+Three start-up tests were tried before the one kept. A pfet copy of MP2 against an undegenerated copy of MN2
+was fooled while VP slewed, because MN2 then also discharges VP's 7 pF, and it tripped with the core at a few
+nA. A replica of MN2 pulling the node down against a mirrored undegenerated copy stuck with the start-up on at
+ss_cold and VCTL 0.79 V, since the 2 um mirror could not carry the copy's current. Mirroring the replica
+instead, with the weak pull-up still gated by VN, let the start-up come back on above VCTL 1.4 V at the hot
+corners. The kept circuit mirrors the replica (with twice MN2's resistor, through L 4 um pfets) against the
+undegenerated copy, and gates the weak pull-up with READY. READY then rises with 4.9 to 10.4 uA on both
+steps at every corner and crossing, and the restart recovers like a plain start.

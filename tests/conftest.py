@@ -126,6 +126,27 @@ def bias_run(ramp_end, delay=0.5e-6, tau=0.2e-6, final=5e-6, stop=None, leak=0.0
     return t, vctl, iref, ready
 
 
+GAP_SUPPLY = ([0, 1e-6, 3.5e-6, 6e-6, 6.5e-6, 14e-6], [0.0, 1.0, 1.0, 0.005, 0.79, 0.79])
+
+
+def bias_gap_run(start_delay=0.2e-6, ready_delay=0.4e-6, tau=0.1e-6, final=4e-6):
+    """Bias bench columns of the supply collapse: up, down, back to 0.79 V at 6.5 us.
+
+    The current is 5 uA while the supply is up and starts again start_delay after the
+    return, settling at final with tau. READY holds 0.25 V through the collapse, falls
+    as the supply comes back and rises ready_delay after the return.
+    """
+    t = uneven_time(14e-6, 28001)
+    vctl = np.interp(t, *GAP_SUPPLY)
+    since = t - 6.5e-6 - start_delay
+    iref = np.where((t > 1.5e-6) & (t < 3.5e-6), 5e-6, 0.0)
+    iref = np.where(since > 0, final * (1 - np.exp(-np.maximum(since, 0) / tau)), iref)
+    ready = np.where((t > 1.5e-6) & (t < 3.5e-6), vctl, 0.0)
+    ready = np.where((t >= 3.5e-6) & (t < 6.2e-6), 0.25, ready)
+    ready = np.where(t > 6.5e-6 + ready_delay, vctl, ready)
+    return t, vctl, iref, ready
+
+
 # synthetic rectifier run
 
 class RectRun:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import OMEGA, PERIOD, bias_run, edge, offset_run, uneven_time
+from conftest import OMEGA, PERIOD, bias_gap_run, bias_run, edge, offset_run, uneven_time
 from vigrect import measure
 from vigrect.measure import MeasureError
 
@@ -299,6 +299,51 @@ def test_t90_fails_when_never_reached():
         measure.t90_us(t, 0.8 * np.minimum(t / US, 1.0), 1.0)
     with pytest.raises(MeasureError):
         measure.t90_us(t, np.zeros_like(t), 0.0)
+
+
+# restart after a field gap
+
+def restart_output(t, plain, final, tau, gap_start=6 * US, back=8.5 * US):
+    """Output rising to plain, falling through RL·CL in the gap, and rising to final after it."""
+    before = plain * (1 - np.exp(-t / (0.5 * US)))
+    fall = before[np.searchsorted(t, gap_start)] * np.exp(-(t - gap_start) / (0.47 * US))
+    after = final * (1 - np.exp(-np.maximum(t - back, 0) / tau)) + fall[np.searchsorted(t, back)]
+    return np.where(t < gap_start, before, np.where(t < back, fall, after))
+
+
+def test_restart_time_from_the_return():
+    t = uneven_time(19 * US, 190001)
+    vout = restart_output(t, 1.0, 1.0, 0.6 * US)
+    # the 5 mV left from the gap adds to the rise
+    expected = 0.6 * math.log(1.0 / (1.0 - 0.9 + 1.0 * math.exp(-2.5 / 0.47)))
+    assert measure.restart_us(t, vout, 1.0, 8.5 * US) == pytest.approx(expected, rel=2e-3)
+
+
+def test_restart_is_judged_against_the_plain_start():
+    # a steady stall at 0.7 V would pass against its own level, and must read the whole time
+    t = uneven_time(19 * US, 190001)
+    vout = restart_output(t, 1.0, 0.7, 0.3 * US)
+    assert measure.restart_us(t, vout, 1.0, 8.5 * US) == pytest.approx(10.5, rel=1e-6)
+    assert measure.restart_us(t, vout, 0.7, 8.5 * US) < 1.0
+
+
+def test_restart_takes_the_last_crossing_and_reads_zero_when_never_low():
+    t = np.linspace(0, 10 * US, 100001)
+    vout = np.interp(t, [0, 2 * US, 3 * US, 4 * US, 10 * US], [1.0, 1.0, 0.5, 1.0, 1.0])
+    assert measure.restart_us(t, vout, 1.0, 1 * US) == pytest.approx(2.0 + 0.8, rel=1e-4)
+    assert measure.restart_us(t, vout, 1.0, 5 * US) == 0.0
+
+
+def test_restart_fails_on_bad_input():
+    t = np.linspace(0, 10 * US, 1001)
+    vout = np.ones_like(t)
+    with pytest.raises(MeasureError):
+        measure.restart_us(t, vout, 0.0, 1 * US)
+    with pytest.raises(MeasureError):
+        measure.restart_us(t, vout, 1.0, 12 * US)
+    vout[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.restart_us(t, vout, 1.0, 1 * US)
 
 
 def test_ripple_is_peak_to_peak():
@@ -675,6 +720,40 @@ def test_bias_fails_on_nan():
     iref[100] = np.nan
     with pytest.raises(MeasureError):
         measure.bias_start(t, vctl, iref, ready, 1 * US)
+
+
+def test_ready_current_where_ready_rises():
+    t, vctl, iref, ready = bias_gap_run(ready_delay=0.5 * US)
+    expected = 4.0 * (1 - math.exp(-(0.5 - 0.2) / 0.1))
+    assert measure.ready_current_ua(t, vctl, iref, ready, 6 * US) == pytest.approx(expected, rel=1e-3)
+
+
+def test_ready_current_of_a_ready_that_rises_with_the_core_half_on():
+    t, vctl, iref, ready = bias_gap_run(ready_delay=0.22 * US)
+    expected = 4.0 * (1 - math.exp(-(0.22 - 0.2) / 0.1))
+    assert measure.ready_current_ua(t, vctl, iref, ready, 6 * US) == pytest.approx(expected, rel=1e-2)
+
+
+def test_ready_high_through_the_return_rose_there():
+    # READY kept its charge above VCTL/2 through the collapse and never fell
+    t, vctl, iref, ready = bias_gap_run()
+    ready = np.where(t > 3.4 * US, np.maximum(ready, 0.6 * vctl), ready)
+    assert measure.ready_current_ua(t, vctl, iref, ready, 6 * US) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ready_low_at_the_end_takes_the_final_current():
+    t, vctl, iref, ready = bias_gap_run()
+    ready = np.where(t > 7 * US, 0.0, ready)
+    assert measure.ready_current_ua(t, vctl, iref, ready, 6 * US) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_ready_current_fails_on_bad_input():
+    t, vctl, iref, ready = bias_gap_run()
+    with pytest.raises(MeasureError):
+        measure.ready_current_ua(t, vctl, iref, ready, 20 * US)
+    iref[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ready_current_ua(t, vctl, iref, ready, 6 * US)
 
 
 @pytest.mark.parametrize("values, expected", [([4.0, 7.0], 7.0), ([7.0, 4.0], 7.0),

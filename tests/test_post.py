@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import PERIOD, PROBE, ROOT, RectRun, bias_run, offset_run, write_wrdata
+from conftest import PERIOD, PROBE, ROOT, RectRun, bias_gap_run, bias_run, offset_run, write_wrdata
 from vigrect import post
 
 RECT_FIGURES = ["vce_pct", "pce_pct", "reverse_pct", "t90_us", "controller_uw", "vctl_uw",
@@ -331,6 +331,10 @@ def write_bias(folder, label, columns):
     write_wrdata(folder / f"bias_start_{label}.dat", BIAS_NAMES, columns)
 
 
+def write_gap(folder, **kwargs):
+    write_bias(folder, "gap", bias_gap_run(**kwargs))
+
+
 @pytest.mark.parametrize("slow", ["1us", "100us"])
 def test_bias_start_figures(tmp_path, capsys, slow):
     # one ramp starts 0.5 us after its end and settles at 5 uA, the other 0.2 us and 6.5 uA
@@ -339,19 +343,46 @@ def test_bias_start_figures(tmp_path, capsys, slow):
             write_bias(tmp_path, label, bias_run(ramp_end))
         else:
             write_bias(tmp_path, label, bias_run(ramp_end, delay=0.2e-6, final=6.5e-6))
+    write_gap(tmp_path)
     code, out, err = run("bias_start", tmp_path, capsys)
     assert code == 0, err
     values = figures(out)
-    assert list(values) == ["t_start_us", "iref_ua", "ready_v"]
+    assert list(values) == ["t_start_us", "iref_ua", "ready_v", "ready_iref_ua"]
     assert values["t_start_us"] == pytest.approx(0.5 + 0.2 * math.log(10), rel=2e-3)
     assert values["iref_ua"] == pytest.approx(6.5, rel=1e-4)
-    assert values["ready_v"] == pytest.approx(1.0)
+    assert values["ready_v"] == pytest.approx(0.79)
+
+
+def test_bias_start_slow_return_after_the_collapse_is_the_worst_start(tmp_path, capsys):
+    write_bias(tmp_path, "1us", bias_run(1e-6))
+    write_bias(tmp_path, "100us", bias_run(100e-6))
+    write_gap(tmp_path, start_delay=3e-6, ready_delay=3.2e-6)
+    code, out, err = run("bias_start", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["t_start_us"] == pytest.approx(3.0 + 0.1 * math.log(10), rel=2e-3)
+
+
+@pytest.mark.parametrize("early", ["1us", "gap"])
+def test_bias_start_ready_current_is_the_lower_step(tmp_path, capsys, early):
+    # each step's current starts 0.2 us after the supply is up and rises to 4 uA with 0.1 us;
+    # READY rises with 1.0 uA on one step and 3.93 uA on the other. The 100 us ramp, whose
+    # READY rises with no current at all here, does not count.
+    lead = {True: 0.1e-6 * math.log(4 / 3), False: 0.4e-6}
+    t, vctl, iref, _ = bias_run(1e-6, delay=0.2e-6, tau=0.1e-6, final=4e-6)
+    ready = np.where(t > 1.2e-6 + lead[early == "1us"], vctl, 0.0)
+    write_bias(tmp_path, "1us", (t, vctl, iref, ready))
+    write_bias(tmp_path, "100us", bias_run(100e-6))
+    write_gap(tmp_path, ready_delay=0.2e-6 + lead[early == "gap"])
+    code, out, err = run("bias_start", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["ready_iref_ua"] == pytest.approx(1.0, rel=1e-2)
 
 
 def test_bias_start_reference_never_starts_prints_failing_figures(tmp_path, capsys):
     write_bias(tmp_path, "1us", bias_run(1e-6))
     t, vctl, iref, ready = bias_run(100e-6, final=0.0, leak=2e-9)
     write_bias(tmp_path, "100us", (t, vctl, iref, 0 * ready))
+    write_gap(tmp_path)
     code, out, err = run("bias_start", tmp_path, capsys)
     assert code == 0, err
     values = figures(out)
@@ -360,9 +391,14 @@ def test_bias_start_reference_never_starts_prints_failing_figures(tmp_path, caps
     assert values["ready_v"] == 0.0
 
 
-def test_bias_start_missing_file(tmp_path, capsys):
+@pytest.mark.parametrize("missing", ["100us", "gap"])
+def test_bias_start_missing_file(tmp_path, capsys, missing):
     write_bias(tmp_path, "1us", bias_run(1e-6))
-    assert failed(*run("bias_start", tmp_path, capsys), "bias_start_100us.dat")
+    if missing != "100us":
+        write_bias(tmp_path, "100us", bias_run(100e-6))
+    if missing != "gap":
+        write_gap(tmp_path)
+    assert failed(*run("bias_start", tmp_path, capsys), f"bias_start_{missing}.dat")
 
 
 # command line

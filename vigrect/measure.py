@@ -220,6 +220,26 @@ def t90_us(t, vout, final):
     return 1e6 * float(times[-1])
 
 
+def restart_us(t, vout, final, after):
+    """Time from after to the last upward crossing of 90% of final, in us.
+
+    final is the output that a start from zero reaches, not this run's own level, so an
+    output that stalls low cannot pass. An output still below 90% at the end reads the
+    whole time from after to the end.
+    """
+    t, vout = series(t, vout)
+    if not final > 0:
+        raise MeasureError(f"final output {final} V is not positive")
+    if not t[0] <= after < t[-1]:
+        raise MeasureError(f"{after:.4g} s lies outside the run")
+    level = 0.9 * final
+    if not vout[-1] >= level:
+        return 1e6 * (t[-1] - after)
+    times = crossings(t, vout, level, +1)
+    times = times[times > after]
+    return 1e6 * (float(times[-1]) - after) if len(times) else 0.0
+
+
 def ripple_mv(t, vout, start, stop):
     t, vout = series(t, vout)
     _, (values,) = span(t, [vout], start, stop)
@@ -542,6 +562,25 @@ def bias_start(t, vctl, iref, ready, ramp_end, tail=0.05, band=0.1, low=2e-6, hi
     y0, y1 = values[last], values[last + 1]
     entered = t0 + (edge - y0) * (t1 - t0) / (y1 - y0)
     return 1e6 * (entered - ramp_end), 1e6 * final, float(ready[-1])
+
+
+def ready_current_ua(t, vctl, iref, ready, after):
+    """Reference current (uA) where READY last rises through vctl / 2 after a time.
+
+    READY already above vctl / 2 at that time and never falling below it rose there. A
+    READY that is low at the end never rose, and the final current stands in, so that
+    the READY row rather than this one fails.
+    """
+    t, vctl, iref, ready = series(t, vctl, iref, ready)
+    if not t[0] <= after < t[-1]:
+        raise MeasureError(f"{after:.4g} s lies outside the run")
+    difference = ready - 0.5 * vctl
+    if not difference[-1] > 0:
+        return 1e6 * float(iref[-1])
+    rises = crossings(t, difference, 0.0, +1)
+    rises = rises[rises > after]
+    when = float(rises[-1]) if len(rises) else after
+    return 1e6 * float(at(t, iref, when))
 
 
 def farthest(values, target):

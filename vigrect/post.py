@@ -140,20 +140,28 @@ def latch(folder):
     ]
 
 
-RAMPS = {"1us": 1e-6, "100us": 100e-6}
+# supply cases: (start of the last rise, end of the ramp)
+RAMPS = {"1us": (0.0, 1e-6), "100us": (0.0, 100e-6), "gap": (6e-6, 6.5e-6)}
+
+# READY against the current on the supply steps. On the 100 us ramp the current follows
+# VCTL at 10 mV/us, so READY there says when the supply, not the core, is ready.
+STEPS = ("1us", "gap")
 
 
 def bias_start(folder):
-    readings = []
-    for label, ramp_end in RAMPS.items():
+    readings, ready_currents = [], []
+    for label, (rise, ramp_end) in RAMPS.items():
         waves = read_wrdata(os.path.join(folder, f"bias_start_{label}.dat"))
-        columns = (waves[name] for name in ("time", "vctl", "i(viref)", "ready"))
+        columns = [waves[name] for name in ("time", "vctl", "i(viref)", "ready")]
         readings.append(measure.bias_start(*columns, ramp_end))
+        if label in STEPS:
+            ready_currents.append(measure.ready_current_ua(*columns, rise))
     starts, currents, readies = zip(*readings)
     return [
         ("t_start_us", lambda: max(starts)),
         ("iref_ua", lambda: measure.farthest(currents, 5.0)),
         ("ready_v", lambda: min(readies)),
+        ("ready_iref_ua", lambda: min(ready_currents)),
     ]
 
 

@@ -44,8 +44,8 @@ def deck(header, netlist):
     return text
 
 
-def save_lines(text, folder):
-    """Every kit MOSFET's terminals, the switch probes and the bench's own nets."""
+def save_lines(text, folder, terminals=True):
+    """The bench's own nets, the switch probes and, with terminals, every kit MOSFET's terminals."""
     path = os.path.join(folder, "circuit.sp")
     with open(path, "w") as stream:
         stream.write(text.replace("{saves}", ""))
@@ -53,8 +53,9 @@ def save_lines(text, folder):
     names = list(NETS)
     for side in ("xada", "xadb"):
         names += [probe(device) for device in switches(devices, side)]
-    nodes = sorted({node for device in devices for node in device.nodes if node != "0"})
-    names += [f"v({node})" for node in nodes if f"v({node})" not in names]
+    if terminals:
+        nodes = sorted({node for device in devices for node in device.nodes if node != "0"})
+        names += [f"v({node})" for node in nodes if f"v({node})" not in names]
     return "\n".join(f".save {name}" for name in names)
 
 

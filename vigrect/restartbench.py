@@ -1,0 +1,107 @@
+"""Restart bench: the rect deck with the field taken away until the output has collapsed, then back."""
+
+import os
+import re
+import sys
+
+from vigrect import measure, ngspice
+from vigrect.post import channel_current
+from vigrect.netlist import NetlistError, mosfets, read_lines
+from vigrect.raw import read_raw
+from vigrect.rectbench import ROOT, TRAN, deck, save_lines
+
+# The field is on for as long as the rect bench runs at 1.2 V peak, so the start from zero
+# reads its final output before the gap. RL·CL is 470 ns, so 2.5 us off leaves about 5 mV,
+# and 10.5 us after the return give the start-up row's 10 us and a last window.
+FIELD_OFF = 6.0e-6
+GAP = 2.5e-6
+EDGE = 50e-9
+AFTER = 10.5e-6
+RETURN = FIELD_OFF + GAP
+STOP = RETURN + AFTER
+
+SOURCE = os.path.join(ROOT, "benches", "source.spice")
+EMF_LINE = re.compile(r"^VEMF\s+(\S+)\s+(\S+)\s+sin\(0 \{emf\} \{fcarrier\} 0 0 0\)\s*$", re.M | re.I)
+
+
+def gated_source():
+    """The coil fixture with its EMF multiplied by an envelope that is off during the gap."""
+    text = open(SOURCE).read()
+    match = EMF_LINE.search(text)
+    if not match:
+        raise NetlistError(f"{SOURCE} has no plain sine EMF line to gate")
+    plus, minus = match.groups()
+    corners = [(0, 1), (FIELD_OFF, 1), (FIELD_OFF + EDGE, 0), (RETURN, 0), (RETURN + EDGE, 1)]
+    envelope = " ".join(f"{time:.4g} {level}" for time, level in corners)
+    gated = (f"VENV ENVELOPE 0 pwl({envelope})\n"
+             f"BEMF {plus} {minus} v={{emf}}*sin(2*pi*{{fcarrier}}*time)*v(envelope)")
+    return text[:match.start()] + gated + text[match.end():]
+
+
+def bench_text(folder, header, netlist):
+    text = deck(header, netlist)
+    if TRAN not in text:
+        raise NetlistError(f"the rect deck has no '{TRAN}' line")
+    include = f".include {SOURCE}"
+    if include not in text:
+        raise NetlistError(f"the rect deck does not include {SOURCE}")
+    text = text.replace(include, gated_source(), 1)
+    text = text.replace("EMF stepped on from zero output", "EMF taken away and stepped on again", 1)
+    text = text.replace(TRAN, f"tran 0.1n {STOP * 1e6:.4g}u ")
+    return text.replace("{saves}", save_lines(text, folder, terminals=False))
+
+
+def figures(folder):
+    """Start-up from the return against the plain start's output, and the last window's figures."""
+    waves = read_raw(os.path.join(folder, "rect.raw"))
+    t = waves["time"]
+    acp, acn, vout = (waves[name] for name in ("acp", "acn", "vout"))
+
+    # the plain start's output before the field goes
+    plain = measure.mean(t, vout, FIELD_OFF - 10 * measure.PERIOD, FIELD_OFF)
+
+    # the last window, read whether steady or not
+    start, stop = measure.window(t)
+    final = measure.mean(t, vout, start, stop)
+    try:
+        measure.steady_output(t, vout)
+        steady = 1
+    except measure.MeasureError:
+        steady = 0
+    vpk = measure.input_peak(t, acp - acn, start, stop)
+    load_power = measure.power(t, vout, waves["i(vload)"], start, stop)
+    input_power = measure.power(t, acp - acn, waves["i(vacp)"], start, stop)
+
+    devices = mosfets(read_lines(os.path.join(folder, "circuit.sp"), (ROOT,)))
+    current_a = channel_current(waves, devices, "xada", acp, vout)
+    current_b = channel_current(waves, devices, "xadb", acn, vout)
+    forward_a, reverse_a = measure.charge(t, current_a, start, stop)
+    forward_b, reverse_b = measure.charge(t, current_b, start, stop)
+
+    return [
+        ("t90_us", measure.restart_us(t, vout, plain, RETURN)),
+        ("vce_pct", measure.vce_pct(final, vpk)),
+        ("pce_pct", measure.pce_pct(load_power, input_power)),
+        ("reverse_pct", measure.reverse_pct(forward_a + forward_b, reverse_a + reverse_b)),
+        ("vout_v", final),
+        ("plain_vout_v", plain),
+        ("steady", steady),
+    ]
+
+
+def run(folder, header, netlist):
+    ngspice.run(folder, "run.sp", bench_text(folder, header, netlist), "rect.raw")
+    return figures(folder)
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        sys.stderr.write(f"restart: {error} is not set\n")
+        return 1
+    return ngspice.report("restart", lambda: run(folder, header, netlist))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -127,6 +127,7 @@ the same pair with forced late and early openings and one with VADJ forced (vigr
 | latch | one extracted active diode walked through start-up, arming, set, blanking, reset and lock, at VCTL 1.0 and 1.6 V, VADJ held at its preset | pulses per half cycle, start-up pulses, blanking, OUT-to-GATE delays |
 | loop | the extracted pair with forced late and early openings at VCTL 1.0 and 1.6 V, 10 us without pulses, and Vc read at forced VADJ | step_late_mv and step_early_mv (signed Vc steps), coarse steps, sample_ns, drift_steps |
 | stall | the whole rectifier at ss_cold from an output charged to 0.99 V with the tank empty | vce_pct, steady |
+| restart | the whole rectifier from zero output for 6 us, the field taken away for 2.5 us with 50 ns edges (the output falls to about 5 mV), and back for 10.5 us | t90_us from the return to 90% of the plain start's output, and vce_pct, pce_pct and reverse_pct over the last 10 cycles |
 
 The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
 input noise from `.noise` divided by the input slope at switch-off. `make sweep` runs the model over amplitude,
