@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from test_rectbench import LEAVES, cells, header
@@ -51,3 +52,26 @@ def test_parameters_from_readings_with_their_own_slopes():
 def test_readings_without_a_level_fail():
     with pytest.raises((KeyError, ValueError, model.ModelError)):
         modelbench.build({"level": [1.0], "switch_ohm": [1], "nmos_ohm": [1], "leakage_a": [0]}, {})
+
+
+def test_transistor_run_not_steady_at_3us_is_judged_at_4us_on_one_longer_run(tmp_path, monkeypatch):
+    decks = []
+
+    def run(folder, deck, text, product):
+        decks.append(text)
+        return product
+
+    def waves(path):
+        stop = 3e-6 if "tran 0.1n 3u " in decks[-1] else 5e-6
+        t = np.arange(0.0, stop + 0.05e-9, 0.1e-9)
+        # settles with 0.4 us: moves 0.8% between the last two 10-cycle windows at 3 us, 0.07% at 4 us
+        vout = 1.0 - np.exp(-t / 0.4e-6)
+        vin = 1.2 * np.sin(2 * np.pi * 13.56e6 * t)
+        return {"time": t, "vout": vout, "i(vload)": vout / 1e3, "acp": vin, "acn": 0 * vin,
+                "i(vacp)": vin * 2e-3}
+
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    monkeypatch.setattr(modelbench, "read_raw", waves)
+    _, stop = modelbench.transistor_pce(str(tmp_path), header(tmp_path), cells(tmp_path, LEAVES), 1.0)
+    assert stop == pytest.approx(4e-6)
+    assert len(decks) == 2 and "tran 0.1n 5u " in decks[1]

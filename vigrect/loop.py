@@ -55,6 +55,8 @@ DV = (0.0, 0.015)
 RAMP_FROM, RAMP_TO, RAMP_RATE = 0.12, -0.01, 1e6
 
 TMAX = 2e-9
+# The loop bench's rows read Vc steps of about 0.15 mV against 0.1 mV limits, so its own runs
+# keep the tight tolerance; the model's block runs pass the controller's looser options.
 OPTIONS = "method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 trtol=1"
 
 CIRCUIT = """\
@@ -160,26 +162,26 @@ def threshold_schedule(levels):
 
 # deck
 
-def deck(header, netlist, stimulus, forced, raw):
+def deck(header, netlist, stimulus, forced, raw, options=OPTIONS):
     lines = ["Vigrect adaptive loop, two active diodes on a held output"]
     lines += [f".include {path}" for path in includes(header, netlist)]
     sources = {name: wrapped(["pwl("] + stimulus.pwl(name).split() + [")"]) for name in ("vouts", "vin")}
     forcing = FORCING.format(dv=wrapped(["pwl("] + stimulus.pwl("dv").split() + [")"])) if forced else ""
     lines += ["", CIRCUIT.format(low=LOW, forcing=forcing, **sources)]
     saves = NETS + [f"v(xad{diode}.{net})" for diode in DIODES for net in INNER]
-    control = [".control", "set num_threads=1", f"option {OPTIONS}"]
+    control = [".control", "set num_threads=1", f"option {options}"]
     control += [f"save {name}" for name in saves]
     control.append(f"tran 0.1n {stimulus.now:.6g} 0 {TMAX:g}")
     control += ["set filetype=binary", f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n" + "\n".join(control) + "\n"
 
 
-def simulate(folder, header, netlist, stimulus, forced, raw):
+def simulate(folder, header, netlist, stimulus, forced, raw, options=OPTIONS):
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise FileNotFoundError(f"{path} not found")
     name = os.path.splitext(raw)[0] + ".sp"
-    return read_raw(ngspice.run(folder, name, deck(header, netlist, stimulus, forced, raw), raw))
+    return read_raw(ngspice.run(folder, name, deck(header, netlist, stimulus, forced, raw, options), raw))
 
 
 # readings
@@ -300,14 +302,14 @@ def threshold_read(waves, plan):
     return readings
 
 
-def run(folder, header, netlist, levels, offsets=True, steps=True, idle=False):
+def run(folder, header, netlist, levels, offsets=True, steps=True, idle=False, options=OPTIONS):
     stimulus, plan = schedule(levels, offsets, steps, idle)
-    return read(simulate(folder, header, netlist, stimulus, False, RAW), plan)
+    return read(simulate(folder, header, netlist, stimulus, False, RAW, options), plan)
 
 
-def thresholds(folder, header, netlist, levels):
+def thresholds(folder, header, netlist, levels, options=OPTIONS):
     stimulus, plan = threshold_schedule(levels)
-    return threshold_read(simulate(folder, header, netlist, stimulus, True, THRESHOLD_RAW), plan)
+    return threshold_read(simulate(folder, header, netlist, stimulus, True, THRESHOLD_RAW, options), plan)
 
 
 def vc_slope(values):

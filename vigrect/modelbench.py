@@ -13,7 +13,9 @@ from vigrect.rectbench import TRAN, deck
 # the steady-state check holds. The tank starts empty and its build-up takes back about 12% of
 # the output. Charged to the model's level itself, ss_cold at 1.2 V sagged into a stalled state
 # at 0.67 V (PCE 37%) that the start from zero never reaches.
-PRECHARGED_STOPS = ("3u", "4u", "5u")
+# A run that is not steady at 3 us is run once more to 5 us and judged at 4 and 5 us on that
+# one run, cut at each stop, rather than run again from zero for each.
+PRECHARGED_RUNS = ((3e-6,), (4e-6, 5e-6))
 PRECHARGE = 1.1
 PRECHARGED_SAVES = ".save v(acp) v(acn) v(vout) i(vacp) i(vload)"
 
@@ -30,7 +32,8 @@ def levels_for(vpk, shares=LEVELS):
 def parameters(folder, header, netlist, levels):
     """The model's parameters from block runs at this corner and sample."""
     built = build(devices.run(folder, header, netlist), controller.run(folder, header, netlist, levels))
-    built.loops = loops(loop.run(folder, header, netlist, levels), loop.thresholds(folder, header, netlist, levels))
+    built.loops = loops(loop.run(folder, header, netlist, levels, options=controller.OPTIONS),
+                        loop.thresholds(folder, header, netlist, levels, options=controller.OPTIONS))
     return built
 
 
@@ -103,20 +106,24 @@ def precharged_text(header, netlist, vout, stop):
 
 
 def transistor_pce(folder, header, netlist, vout):
-    """PCE of the whole rectifier on transistors, run until its output is steady."""
-    for stop in PRECHARGED_STOPS:
-        text = precharged_text(header, netlist, PRECHARGE * vout, stop)
+    """PCE of the whole rectifier on transistors, read at the first stop where its output is steady."""
+    for stops in PRECHARGED_RUNS:
+        text = precharged_text(header, netlist, PRECHARGE * vout, f"{1e6 * stops[-1]:g}u")
         waves = read_raw(ngspice.run(folder, "precharged.sp", text, "rect.raw"))
-        t = waves["time"]
-        try:
-            measure.steady_output(t, waves["vout"])
-        except measure.MeasureError:
-            continue
-        start, stop_time = measure.window(t)
-        load_power = measure.power(t, waves["vout"], waves["i(vload)"], start, stop_time)
-        input_power = measure.power(t, waves["acp"] - waves["acn"], waves["i(vacp)"], start, stop_time)
-        return measure.pce_pct(load_power, input_power), stop
-    raise measure.MeasureError(f"transistor output not steady after {stop}s")
+        for stop in stops:
+            # the run cut at this stop, with a little room for the last time point's rounding
+            kept = waves["time"] <= stop * (1 + 1e-6)
+            t = waves["time"][kept]
+            try:
+                measure.steady_output(t, waves["vout"][kept])
+            except measure.MeasureError:
+                continue
+            start, stop_time = measure.window(t)
+            load_power = measure.power(t, waves["vout"][kept], waves["i(vload)"][kept], start, stop_time)
+            input_power = measure.power(t, (waves["acp"] - waves["acn"])[kept], waves["i(vacp)"][kept],
+                                        start, stop_time)
+            return measure.pce_pct(load_power, input_power), stop
+    raise measure.MeasureError(f"transistor output not steady after {1e6 * PRECHARGED_RUNS[-1][-1]:g} us")
 
 
 # benches

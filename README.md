@@ -15,7 +15,9 @@ reader compares the input with the output a fixed delay after each switch-off, a
 voltage VADJ that sets the offset, up after a late opening and down after an early one, so each active diode
 finds its own switch-off point over corners, mismatch, amplitude and load. A dynamic bulk regulator holds each
 switch's n-well at the higher of its input and the output, and a self-biased reference with start-up biases
-the comparators. Everything runs from the rectified output.
+the comparators. The reference's start-up stays on until a ratio of two currents on its nodes shows the core
+near its operating point, so it restarts from whatever charge a collapsed output left behind, and READY rises
+only then. Everything runs from the rectified output.
 
 ```
   coil (EMF, L2, R2)   C2                      VOUT ──┬── RL 1 kOhm ──┐
