@@ -24,9 +24,9 @@ schematic) at the corner named, from ``signoff run signoff/vigrect.toml`` unless
        the latch resets when the comparator falls with OFS asserted. The backstop is an unconditional reset
        when IN falls below VCTL/2.
      - rect at every corner at 1.2 and 1.8 V (vce_1v2, pce_1v8, reverse_1v2, reverse_1v8) with
-       pulses_per_half_cycle and lead_ns, on the extracted active diode. At 1.2 V VCE is 79.96 to 84.7% and
-       reverse charge 0.002 to 4.96% (ss_cold, listed); at 1.8 V PCE is 75.5 to 80.0% and reverse charge at most
-       0.27%. One pulse per half cycle everywhere from 1.2 V; lead -3.05 to 2.17 ns (listed). The static Vc is
+       pulses_per_half_cycle and lead_ns, on the extracted active diode. At 1.2 V VCE is 79.78 to 83.2% (ss_cold
+       listed) and reverse charge 0.002 to 0.30%; at 1.8 V PCE is 72.85 to 77.5% (ff_hot listed) and reverse
+       charge at most 0.25%. One pulse per half cycle everywhere from 1.2 V; lead -0.97 to 3.17 ns (listed). The static Vc is
        53 mV, above the planned 10 to 25 mV, because the comparator lags on the conduction slope (listed).
    * - 2
      - EMF stepped on at 1.8 V. With each gate at VOUT the switches act as PMOS diodes and the input rides 0.6
@@ -156,11 +156,10 @@ work, by reading only. The findings and their fixes are below.
        offset bench cut from 4.6 to 3.3 us and its largest step raised to 1 ns. The model bench's transistor
        runs start from an output charged 10% above the model's level and stop once the output is steady, and
        each model_offsets sample reads its controller at one VCTL.
-     - .ci/run on a clean clone with an empty HOME, timed with ``time``, model and latch benches included:
-       74.0 CPU-minutes of user time and 0.8 of system time, 11 minutes 17 seconds on 8 cores. An earlier run of
-       the model's first version took 210.8 CPU-minutes on this machine, a difference only partly explained by
-       the cuts made since (about 25 CPU-minutes). The budget holds here with room for a host about twice as
-       slow; a host as slow as that earlier run would exceed it.
+     - .ci/run on a clean clone with an empty HOME, on 8 cores of the slowest host met so far (one rect run at tt
+       and 1.5 V peak alone: 14.6 CPU-minutes): 2 hours 44 minutes, 1047.6 CPU-minutes of user time and 3.2 of system time (about 72
+       rect runs), past CI's 120 minutes and the budget of 25 rect
+       runs; the benches now run with a relative tolerance of 1e-3 (Design failures, CI past its time limit).
    * - 14
      - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the
        switch may come out as one device a finger.
@@ -209,7 +208,8 @@ work, by reading only. The findings and their fixes are below.
        threshold.
      - model_offsets reads both readers' offsets in each of its samples and prints them (reader_offset: -4.5 to
        +12.5 mV over the 20 samples at tt, limit 15 mV); the model carries them, and its reverse charge at ss_cold
-       and 1.2 V peak is at most 1.97% over the 20 samples (model_offsets_reverse_ss, limit 2%). The offset bench itself does not print them, since the block
+       and 1.2 V peak is at most 1.77% over the 20 samples (model_offsets_reverse_ss, limit 2%). The offset bench
+       itself does not print them, since the block
        run of model_offsets already holds the pair with the sample's mismatch. The reader's own testbench read a
        sigma of 2.90 mV over 20 samples at tt (schematic). The planted fault swaps the reader's inputs in
        schematic and layout script and is caught by loop_step_late; a fault that only unbalances the pair is not
@@ -228,4 +228,5 @@ work, by reading only. The findings and their fixes are below.
      - Field gap emptying the output at ss_cold: the reference keeps VN, READY rises half on, output stalls.
      - serious
      - Start-up held by a replica current ratio; READY waits.
-     - restart rows at every corner; bias_start collapse case.
+     - restart at 1.2 V: back to 90% in 1.56 to 2.23 us, reverse charge at most 0.30%, VCE 79.86% at ss_cold
+       (listed). bias_start gap case: READY rises with at least 5.20 uA (schematic).

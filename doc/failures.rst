@@ -465,3 +465,40 @@ instead, with the weak pull-up still gated by VN, let the start-up come back on 
 corners. The kept circuit mirrors the replica (with twice MN2's resistor, through L 4 um pfets) against the
 undegenerated copy, and gates the weak pull-up with READY. READY then rises with 4.9 to 10.4 uA on both
 steps at every corner and crossing, and the restart recovers like a plain start.
+
+CI past its time limit
+----------------------
+
+With the restart bench added, .ci/run did not finish within CI's 120 minutes on a host about three times slower
+than the one where the budget was last measured: one rect run at tt and 1.5 V peak alone took 32.1 CPU-minutes
+there against 10.1. On that host, with 8 cores, the vigrect sign-off had run for 3.5 hours when it was stopped: 41
+model_offsets runs of 15 to 21 minutes each, ten rect runs of 14 to 56 minutes, six model runs of 48 minutes and
+more, and three restart runs still going (73 CPU-minutes alone at ss_cold). The model run at tt and 1.8 V reached
+its 120-minute time-out, having run its transistor deck from zero to 3, to 4 and then to 5 us. Every transient ran
+with a relative tolerance of 1e-4.
+
+The rect deck and the decks built on it (restart, stall and the model's transistor runs) and the model's block
+runs now take a relative tolerance of 1e-3, which runs them in less than half the CPU time. On the extraction this
+moved PCE by 0.11 to 0.14 points (75.32 against 75.43% at tt and 1.5 V peak, 74.01 against 74.14% at ss_cold and
+1.2 V, 72.85 against 72.99% at ff_hot and 1.8 V), VCE by 0.05 to 0.22 points, and the model_offsets figures at tt
+by less than 0.01 points with the same reader offset (signoff sim against the stopped CI run's figures). The block
+runs keep trtol at 1: at its default the reader offset read -1.5 mV against 4.5 mV. The loop bench keeps 1e-4,
+since its Vc steps clear their limits by 0.02 to 0.06 mV. A transistor run of the model bench that is not steady
+at 3 us is run once more, to 5 us, and judged at 4 and 5 us on that one run. Two solver options were tried on a 2
+us piece of the rect deck and not kept: KLU ran it 15% faster with the same output but stopped the loop's
+threshold deck on a too-small time step, and device bypass saved nothing.
+
+With these, .ci/run on the same host and 8 cores took 2 hours 44 minutes (1047.6 CPU-minutes of user time and 3.2
+of system time, about 72 rect runs), its vigrect spec check 126 minutes, one rect run at tt and 1.5 V peak alone
+14.6 CPU-minutes: still past CI's 120 minutes on a host this slow and past the budget of 25 rect runs. The 41
+model_offsets runs (about 7 CPU-minutes each), the ten rect runs, the six model runs and the three restart runs
+(34 CPU-minutes alone at ss_cold) are most of it; this is not mended.
+
+Loop step after the reference's mend
+------------------------------------
+
+With the reference's new start-up (Restart after a field gap), the loop bench's smallest early Vc step at ff_hot
+read -0.0945 mV against the row's -0.1 mV, where it had read -0.12 mV (``signoff run``, extracted pair). Run again
+at ff_hot with nothing changed but bias.spice, the bench gives -0.118 mV early and +0.157 mV late with the previous
+reference and -0.0945 and +0.127 mV with the mended one (``signoff sim``), so the mend is the cause; which node of
+the reference moves the pump's fine step is not traced, and the row is listed.

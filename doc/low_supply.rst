@@ -76,6 +76,8 @@ OFS to GATE rising, each the worst of the bench's two armed half cycles.
 The minimum lies below the plateau only at ff_hot and ff_cold, level with it at tt and sf, and 35 to 40 mV
 above it at ss_cold, ss_hot and fs. At the next 25 mV step down every corner fails on the 8 ns budget, with
 blanking and the off path growing together as the logic enters weak inversion. READY still rises when the
-reference starts, at 0.5 to 0.7 V of VCTL, so the hand-over with hysteresis above the controller's minimum is
+reference's current is established, not at the controller's minimum: at 0.65 to 0.86 V of VCTL in the rect runs of
+``signoff run signoff/vigrect.toml`` (its last rise, extracted active diode, every corner and peak) and at 0.41 to
+0.60 V on the 100 us ramp of bias_start (schematic). The hand-over with hysteresis above the controller's minimum is
 not built; a VCTL detector tried for it moved about three times as far over corners as the plateau
 (Design failures, controller too slow below the bridge plateau). It stays listed in signoff/pending.

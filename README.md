@@ -43,55 +43,65 @@ transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_u
 
 | row | limit | worst figure (extracted) | status |
 |---|---|---|---|
-| main_tt: PCE at 1.5 V, tt | at least 75% | 75.46% | met |
+| main_tt: PCE at 1.5 V, tt | at least 75% | 75.32% | met |
 | main: VCE at 1.5 V | at least 80% | 86.6% (ss_cold) | met |
-| vce_1v2: VCE at 1.2 V | at least 80% | 79.88% (ss_cold) | missed, listed |
-| pce_1v8: PCE at 1.8 V | at least 75% | 73.02% (ff_hot) | missed, listed |
+| vce_1v2: VCE at 1.2 V | at least 80% | 79.78% (ss_cold) | missed, listed |
+| pce_1v8: PCE at 1.8 V | at least 75% | 72.85% (ff_hot) | missed, listed |
 | reverse_1v2: reverse charge at 1.2 V | at most 2% | 0.30% (ff_hot) | met |
 | reverse_1v8: reverse charge at 1.8 V | at most 2% | 0.25% (ff_hot) | met |
-| startup_1v2: t90 at 1.2 V | at most 10 us | 2.73 us (ss_cold) | met |
-| controller_power at 1.5 V, tt | at most 400 uW | 365 uW | met |
-| comparator_offset, 20 samples at tt | within 15 mV | -7.4 to +11.4 mV | met |
-| comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 11.39 mV | met |
-| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.06 to 1.46 points at the five other points (0.99 at ff_hot, 1.2 V) | missed, listed |
-| model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 76.16% | met |
-| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.23% | met |
-| project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.0022% | met |
-| project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 1.97% (sample 3) | met |
+| startup_1v2: t90 at 1.2 V | at most 10 us | 1.84 us (ss_cold) | met |
+| controller_power at 1.5 V, tt | at most 400 uW | 368 uW | met |
+| comparator_offset, 20 samples at tt | within 15 mV | -5.3 to +8.1 mV | met |
+| comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 8.06 mV | met |
+| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.14 to 1.52 points at the five other points (1.52 at tt, 1.2 V) | missed, listed |
+| model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 76.14% | met |
+| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.22% | met |
+| project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.0021% | met |
+| project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 1.77% (sample 3) | met |
 | project: reader_offset, both readers of each of 20 samples, tt, 1.5 V (model_offsets) | within 15 mV | -4.5 to +12.5 mV | met |
-| vce_1v8_stretch | at least 90% | 89.4% (ss_cold) | missed (stretch) |
-| operation_1v0_stretch | at least 80% at 1.0 V, tt | 54.6% | missed (stretch) |
-| project: lead_window, lead at 1.2 and 1.8 V | 0.3 to 1.5 ns | -1.09 ns (ss_cold, 1.2 V) to 3.10 ns (tt, 1.8 V) | missed, listed |
-| project: settle, READY to the last unsettled pulse | at most 3 us | 4.96 us (ff_hot, 1.2 V) | missed, listed |
-| project: first_opening, largest IN - VOUT after an opening, first 40 pulses | at most 300 mV | 99.9 mV (ff_hot, 1.8 V) | met |
-| project: largest device voltage | at most 1.95 V | 1.918 V (ss_cold, 1.8 V) | met |
+| vce_1v8_stretch | at least 90% | 89.5% (ss_cold) | missed (stretch) |
+| operation_1v0_stretch | at least 80% at 1.0 V, tt | no figure: output not steady (about 0.57 V) | missed (stretch) |
+| project: lead_window, lead at 1.2 and 1.8 V | 0.3 to 1.5 ns | -0.97 ns (ss_cold, 1.2 V) to 3.17 ns (ss_cold, 1.8 V) | missed, listed |
+| project: settle, READY to the last unsettled pulse | at most 3 us | 4.94 us (ff_hot, 1.8 V) | missed, listed |
+| project: first_opening, largest IN - VOUT after an opening, first 40 pulses | at most 300 mV | 91.9 mV (ss_cold, 1.8 V) | met |
+| project: largest device voltage | at most 1.95 V | 1.922 V (ss_cold, 1.8 V) | met |
 | project: pulses per half cycle | exactly 1 | 1 at every corner and peak from 1.2 V | met |
-| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.192, 1.480, 1.769 V met; 1.053 V at 1.0 V | listed at 1.0 V |
+| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.191, 1.476, 1.764 V met; no figure at 1.0 V (output not steady) | listed at 1.0 V |
 | project: latch_pulses and latch_startup (latch bench) | one pulse a half cycle; none while READY is low | 1 and 0 at every corner | met |
 | project: latch_blanking | 1.5 to 3 ns | 1.30 (ff_hot) to 3.83 ns (ss_cold) | missed, listed |
 | project: latch_set_delay | at most 1.5 ns | 1.11 ns (ss_cold) | met |
 | project: latch_reset_delay | at most 2.0 ns | 2.47 ns (ss_cold) | missed, listed |
-| project: loop_step_late and loop_step_early, signed Vc step after a forced opening (loop bench) | above +0.1 and below -0.1 mV | +0.16 and -0.12 mV (ff_hot) | met |
+| project: loop_step_late and loop_step_early, signed Vc step after a forced opening (loop bench) | above +0.1 and below -0.1 mV | +0.127 mV met; -0.0945 mV (ff_hot) | early missed, listed |
 | project: loop_hold, VADJ drift in 10 us without pulses, ff_hot (loop bench) | at most 1 fine step | 1.16 steps | missed, listed |
-| project: stall_vce, from 0.99 V with the tank empty, ss_cold, 1.2 V (stall bench) | at least 80% | 62.0% (VOUT 0.81 V) | missed, listed |
+| project: stall_vce, from 0.99 V with the tank empty, ss_cold, 1.2 V (stall bench) | at least 80% | 61.9% (VOUT 0.81 V) | missed, listed |
 | project: stall_steady | steady | steady | met |
-| project: reference current and READY (schematic) | 2 to 10 uA, READY above 0.5 V | 4.36 to 5.71 uA, READY 1.00 V | met |
+| project: restart_startup, after a 2.5 us field gap that empties the output, 1.2 V (restart bench) | at most 10 us from the return | 2.23 us (ss_cold) | met |
+| project: restart_vce, 10.5 us after the return, 1.2 V | at least 80% | 79.86% (ss_cold; 81.4% tt, 83.2% ff_hot) | missed, listed |
+| project: restart_reverse, 10.5 us after the return, 1.2 V | at most 2% | 0.30% (ff_hot) | met |
+| bias_startup: reference within 10% of its final current after the output's ramp (schematic) | at most 2 us | 0.77 us (tt) | met |
+| project: reference current and READY (schematic) | 2 to 10 uA, READY above 0.5 V | 3.74 to 5.71 uA, READY 0.79 V (after the field gap) | met |
+| project: bias_ready_current, reference current as READY rises, both steps (schematic) | at least 2 uA | 5.20 uA (ss_cold) | met |
 
 The rect bench at each corner and peak (extracted active diode, `signoff run`):
 
 | figure | tt 1.2 V | tt 1.5 V | tt 1.8 V | ss_cold 1.2 V | ss_cold 1.5 V | ss_cold 1.8 V | ff_hot 1.2 V | ff_hot 1.5 V | ff_hot 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|
-| measured input peak (V) | 1.192 | 1.480 | 1.769 | 1.249 | 1.523 | 1.809 | 1.119 | 1.408 | 1.691 |
-| VCE (%) | 81.5 | 87.6 | 90.1 | 79.88 | 86.6 | 89.4 | 83.3 | 88.6 | 90.9 |
-| PCE (%) | 72.3 | 75.5 | 76.3 | 74.2 | 76.8 | 77.5 | 69.0 | 72.0 | 73.0 |
-| reverse charge (%) | 0.002 | 0.002 | 0.002 | 0.025 | 0.000 | 0.000 | 0.30 | 0.27 | 0.25 |
-| t90 (us) | 1.58 | 1.43 | 1.40 | 2.73 | 1.55 | 1.43 | 1.51 | 1.43 | 1.36 |
-| controller power (uW) | 191 | 365 | 581 | 166 | 333 | 540 | 229 | 425 | 665 |
-| largest device voltage (V) | 1.362 | 1.544 | 1.894 | 1.712 | 1.795 | 1.918 | 1.158 | 1.486 | 1.824 |
-| input overshoot (mV) | 247 | 225 | 228 | 279 | 246 | 245 | 213 | 200 | 204 |
-| switch-off lead, window (ns) | 2.54 to 2.59 | 1.74 to 2.85 | 1.04 to 3.10 | -1.09 to -0.92 | 1.80 to 2.75 | 1.46 to 3.04 | 2.07 to 2.65 | 1.07 to 2.52 | 0.60 to 2.78 |
-| settle (us) | 2.68 | 4.76 | 4.91 | 3.39 | 4.67 | 4.86 | 4.96 | 4.83 | 4.92 |
-| first opening (mV) | 36 | 77 | 96 | -65 | 85 | 99 | 58 | 72 | 100 |
+| measured input peak (V) | 1.191 | 1.476 | 1.764 | 1.249 | 1.519 | 1.804 | 1.117 | 1.403 | 1.683 |
+| VCE (%) | 81.4 | 87.6 | 90.2 | 79.78 | 86.6 | 89.5 | 83.2 | 88.6 | 91.1 |
+| PCE (%) | 72.2 | 75.3 | 76.0 | 74.0 | 76.7 | 77.5 | 68.8 | 71.8 | 72.9 |
+| reverse charge (%) | 0.002 | 0.002 | 0.002 | 0.002 | 0.000 | 0.000 | 0.30 | 0.27 | 0.25 |
+| t90 (us) | 1.62 | 1.43 | 1.40 | 1.84 | 1.51 | 1.40 | 1.55 | 1.43 | 1.36 |
+| controller power (uW) | 192 | 368 | 590 | 168 | 336 | 538 | 230 | 429 | 669 |
+| largest device voltage (V) | 1.374 | 1.543 | 1.892 | 1.714 | 1.795 | 1.922 | 1.158 | 1.483 | 1.822 |
+| input overshoot (mV) | 248 | 224 | 225 | 282 | 246 | 243 | 213 | 198 | 200 |
+| switch-off lead, window (ns) | 2.51 to 2.57 | 1.72 to 2.82 | 0.81 to 2.98 | -0.97 to -0.00 | 1.88 to 2.91 | 1.49 to 3.17 | 2.21 to 2.64 | 1.12 to 2.54 | 0.64 to 2.79 |
+| settle (us) | 2.67 | 4.78 | 4.88 | 4.63 | 4.71 | 4.88 | 4.31 | 4.81 | 4.94 |
+| first opening (mV) | 33 | 78 | 89 | 61 | 81 | 92 | 58 | 70 | 84 |
+
+At tt and 1.0 V peak the run gives no figure: READY rises at about 1.4 us with VCTL near 0.67 V, below the
+controller's minimum supply, and the output falls to 0.55 to 0.58 V while the controller skips pulses in a
+pattern that repeats about every 24 cycles, so the last 10 cycles (0.572 V) and the 10 before (0.575 V) differ
+by more than the steady-state check allows.
 
 The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.025% now)
 but costs efficiency: the reader and pump add about 30 uW to each active diode's controller at 1.8 V, and the
@@ -124,14 +134,16 @@ the same pair with forced late and early openings and one with VADJ forced (vigr
 
 | bench | what it runs | prints |
 |---|---|---|
-| model | block runs, the model, a `.noise` run of the comparator at its switch-off trip point, and the whole rectifier on transistors from an output charged 10% above the model's level until its output is steady | pce_error_pp, pce_model_pct, pce_transistor_pct, jitter_ps_estimate |
+| model | block runs, the model, a `.noise` run of the comparator at its switch-off trip point, and the whole rectifier on transistors from an output charged 10% above the model's level, judged steady at 3 us or else on one run to 5 us at 4 and 5 us | pce_error_pp, pce_model_pct, pce_transistor_pct, jitter_ps_estimate |
 | model_offsets | block runs in one mismatch sample, then the model with that sample's two comparators and two readers | pce_pct, reverse_pct, vce_pct, reader_offset_mv |
 | latch | one extracted active diode walked through start-up, arming, set, blanking, reset and lock, at VCTL 1.0 and 1.6 V, VADJ held at its preset | pulses per half cycle, start-up pulses, blanking, OUT-to-GATE delays |
 | loop | the extracted pair with forced late and early openings at VCTL 1.0 and 1.6 V, 10 us without pulses, and Vc read at forced VADJ | step_late_mv and step_early_mv (signed Vc steps), coarse steps, sample_ns, drift_steps |
 | stall | the whole rectifier at ss_cold from an output charged to 0.99 V with the tank empty | vce_pct, steady |
 | restart | the whole rectifier from zero output for 6 us, the field taken away for 2.5 us with 50 ns edges (the output falls to about 5 mV), and back for 10.5 us | t90_us from the return to 90% of the plain start's output, and vce_pct, pce_pct and reverse_pct over the last 10 cycles |
 
-The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
+The rect deck, the decks built on it (stall, restart and the model's transistor runs) and the model's block
+runs use a relative tolerance of 1e-3; the loop bench keeps 1e-4 for its Vc steps (Design failures, CI past
+its time limit). The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
 input noise from `.noise` divided by the input slope at switch-off. `make sweep` runs the model over amplitude,
 and over load and carrier (coil retuned) at a 1.5 V loaded peak, at the three corners into build/sweep/*.csv, and `make plots` draws the
 datasheet's curves and writes its electrical table from the last `make test` and `make sweep`
@@ -184,24 +196,29 @@ The project needs `signoff`, its sign-off tool (`signoff help`). It runs the ben
 means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or
 not built yet; `make test` prints it.
 
-CI runs `make setup test` through .ci/run, which prints its own CPU time at the end. On a clean clone with an
-empty HOME it took 64 minutes 9 seconds on 8 cores, 429.3 CPU-minutes of user time and 1.6 of system time. One
-rect run at tt and 1.5 V peak alone took 10.1 CPU-minutes (606 s user, 2 s system) on the same host, so CI came to about 42.5 rect-run
-units, past the budget of 25. The adaptive loop roughly doubled the device count of each active diode, and each
-model_offsets sample now adds a block run of the loop. It ended with SIGNOFF PASS for signoff/active_diode.toml and
-SIGNOFF OPEN for signoff/vigrect.toml (27 of 37 rows met, every open item listed; 5 of 5 planted faults caught).
+CI runs `make setup test` through .ci/run, which prints its own CPU time at the end. The last run, on a clean
+clone with an empty HOME, ran on 8 cores of a host about three times slower than the one of the run before: one
+rect run at tt and 1.5 V peak alone took 14.6 CPU-minutes there (872 s user, 2 s system, relative tolerance
+1e-3). Its vigrect spec check alone took 126 minutes, and the whole run 2 hours 44 minutes (9825 s), with 1047.6
+CPU-minutes of user time and 3.2 of system time, about 72 rect-run units; the planted faults took 32 minutes of
+it. CI therefore ran past its 120 minutes on a host this slow and far past the budget of 25 rect-run units
+(Design failures, CI past its time limit): the 41 model_offsets runs, the ten rect runs, the six model runs and
+the three restart runs are most of it. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF
+FAIL for signoff/vigrect.toml, whose only unlisted failure was loop_step_early at ff_hot (-0.0945 mV against -0.1
+mV, Design failures, loop step after the reference's mend); that row is now in signoff/pending, and no run has
+been made since with the list as committed. The figures above come from that run.
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
 a deliberate test bug, and the run must see it fail the row named. In the run above:
 
 | fault | what it changes | caught by |
 |---|---|---|
-| comparator_input_width | comparator input device MB11 32 um wide, in schematic and layout script | comparator_offset: 44.1 to 59.7 mV over the 20 samples |
+| comparator_input_width | comparator input device MB11 32 um wide, in schematic and layout script | comparator_offset: 46.7 to 59.8 mV over the 20 samples |
 | layout_input_finger (signoff/active_diode.toml) | the right half of MA11 drawn as one finger, in the layout script alone | LVS: W=16 in the schematic, 12 in the layout |
-| bias_startup_gate | the reference's start-up pull-down gate on GND | bias_startup: 5 to 10 us |
+| bias_startup_gate | the start-up's pull-down (MSI) gate on GND | bias_startup: 7.5 to 10 us, the current below 0.01 uA |
 | latch_arm_uncleared | the arming latch left uncleared by ON, in schematic and layout script | latch_pulses: 2 to 3 a half cycle |
-| switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 65.9% |
-| reader_inputs_swapped | the reader's input pair on swapped inputs, in schematic and layout script | loop_step_late: -2.6 to -5.7 mV |
+| switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 65.6% |
+| reader_inputs_swapped | the reader's input pair on swapped inputs, in schematic and layout script | loop_step_late: -2.6 to -5.8 mV |
 
 ## Layout of the project
 
