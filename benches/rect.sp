@@ -21,9 +21,9 @@ XDUT ACP ACN VOUT VCTL 0 vigrect
 
 .control
 set num_threads=1
-* reltol 1e-3 against 1e-4 (signoff sim, extracted active diode): PCE 75.32 against 75.43% at tt
-* and 1.5 V peak, VCE 79.79 against 79.88% at ss_cold and 1.2 V, PCE 72.85 against 72.99% at
-* ff_hot and 1.8 V, in less than half the CPU time
+* reltol 1e-3 against 1e-4 (two CI runs of signoff run, extracted active diode): PCE 75.32
+* against 75.43% at tt and 1.5 V peak, VCE 79.78 against 79.88% at ss_cold and 1.2 V, PCE 72.85
+* against 72.99% at ff_hot and 1.8 V, in less than half the CPU time
 option method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran 0.1n 5u 0 0.2n
 set filetype=binary

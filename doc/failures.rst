@@ -480,13 +480,14 @@ with a relative tolerance of 1e-4.
 The rect deck and the decks built on it (restart, stall and the model's transistor runs) and the model's block
 runs now take a relative tolerance of 1e-3, which runs them in less than half the CPU time. On the extraction this
 moved PCE by 0.11 to 0.14 points (75.32 against 75.43% at tt and 1.5 V peak, 74.01 against 74.14% at ss_cold and
-1.2 V, 72.85 against 72.99% at ff_hot and 1.8 V), VCE by 0.05 to 0.22 points, and the model_offsets figures at tt
-by less than 0.01 points with the same reader offset (signoff sim against the stopped CI run's figures). The block
-runs keep trtol at 1: at its default the reader offset read -1.5 mV against 4.5 mV. The loop bench keeps 1e-4,
-since its Vc steps clear their limits by 0.02 to 0.06 mV. A transistor run of the model bench that is not steady
-at 3 us is run once more, to 5 us, and judged at 4 and 5 us on that one run. Two solver options were tried on a 2
-us piece of the rect deck and not kept: KLU ran it 15% faster with the same output but stopped the loop's
-threshold deck on a too-small time step, and device bypass saved nothing.
+1.2 V, 72.85 against 72.99% at ff_hot and 1.8 V) and VCE by 0.06 to 0.21 points (the CI run after the change
+against the stopped one, both with the mended reference), and the model_offsets figures at tt by less than 0.01
+points with the same reader offset (signoff sim against the stopped run). The block runs keep trtol at 1: at its
+default the reader offset read -1.5 mV against 4.5 mV. The loop bench keeps 1e-4, since its Vc steps lie within
+0.06 mV of their limits. A transistor run of the model bench that is not steady at 3 us is run once more, to 5 us,
+and judged at 4 and 5 us on that one run. Two solver options were tried on a 2 us piece of the rect deck and not
+kept: KLU ran it 15% faster with the same output but stopped the loop's threshold deck on a too-small time step,
+and device bypass saved nothing.
 
 With these, .ci/run on the same host and 8 cores took 2 hours 44 minutes (1047.6 CPU-minutes of user time and 3.2
 of system time, about 72 rect runs), its vigrect spec check 126 minutes, one rect run at tt and 1.5 V peak alone

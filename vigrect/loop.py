@@ -55,7 +55,7 @@ DV = (0.0, 0.015)
 RAMP_FROM, RAMP_TO, RAMP_RATE = 0.12, -0.01, 1e6
 
 TMAX = 2e-9
-# The loop bench's rows read Vc steps of about 0.15 mV against 0.1 mV limits, so its own runs
+# The loop bench's rows read Vc steps of 0.09 to 0.16 mV against 0.1 mV limits, so its own runs
 # keep the tight tolerance; the model's block runs pass the controller's looser options.
 OPTIONS = "method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 trtol=1"
 
