@@ -153,9 +153,11 @@ work, by reading only. The findings and their fixes are below.
      - serious
      - A budget of about 150 CPU-minutes for the whole of .ci/run: the rect transient cut from 8 to 5 us at
        1.0 and 1.2 V peak and to 4 us above (no figure moved by more than 0.03 points on the extraction), the
-       offset bench cut from 4.6 to 3.3 us and its largest step raised to 1 ns. The model bench's transistor
-       runs start from an output charged 10% above the model's level and stop once the output is steady, and
-       each model_offsets sample reads its controller at one VCTL.
+       offset bench cut from 4.6 to 3.3 us and its largest step raised to 1 ns. The model bench takes its
+       transistor figure from the rect run at its point, and the restart bench reads the rect run at 1.2 V
+       peak, which goes on through the field gap. Each model_offsets sample runs only what mismatch moves
+       (both comparators' thresholds and both readers' offsets in one transient) against the point's
+       parameters without mismatch, made once in a signoff run. The hold figure runs at ff_hot alone.
      - .ci/run on a clean clone with an empty HOME, on 8 cores of the slowest host met so far (one rect run at tt
        and 1.5 V peak alone: 14.6 CPU-minutes): 2 hours 44 minutes, 1047.6 CPU-minutes of user time and 3.2 of system time (about 72
        rect runs), past CI's 120 minutes and the budget of 25 rect
@@ -220,9 +222,9 @@ work, by reading only. The findings and their fixes are below.
      - serious
      - The field-step run uses a two-cycle drop-out with READY high, and the hold is shown in a short bench: 10 us
        without pulses at ff_hot, less than one step of drift.
-     - The loop bench holds the pair 10 us without pulses after its last reading, with DN held high, and
-       loop_hold judges the drift in fine steps at ff_hot: 1.16 steps on the extraction, well under 1 mV of VADJ
-       but against the smallest fine step the bench reads there (0.15 mV of Vc at VCTL 1.0 V), so it is listed.
+     - The hold bench holds the pair 10 us without pulses after its last reading, with DN held high, and
+       loop_hold judges the drift in fine steps at ff_hot: 1.08 steps on the extraction (signoff sim), VADJ
+       rising 10.0 mV in 10 us at VCTL 1.6 V against a fine step of 9.25 mV, so it is listed.
        The pump's switches are L 1 um low-Vt pfets (2.5 fA/um at ff_hot). The field-step run is not built.
    * - 21
      - Field gap emptying the output at ss_cold: the reference keeps VN, READY rises half on, output stalls.

@@ -499,7 +499,14 @@ Loop step after the reference's mend
 ------------------------------------
 
 With the reference's new start-up (Restart after a field gap), the loop bench's smallest early Vc step at ff_hot
-read -0.0945 mV against the row's -0.1 mV, where it had read -0.12 mV (``signoff run``, extracted pair). Run again
-at ff_hot with nothing changed but bias.spice, the bench gives -0.118 mV early and +0.157 mV late with the previous
-reference and -0.0945 and +0.127 mV with the mended one (``signoff sim``), so the mend is the cause; which node of
-the reference moves the pump's fine step is not traced, and the row is listed.
+read -0.0945 mV against the row's -0.1 mV, where it had read -0.12 mV; bias.spice alone moved it (-0.118 mV with
+the previous reference, ``signoff sim``, extracted pair). The fault was the bench's: it read its first level,
+VCTL 1.0 V, while the reference was still settling. 300 ns after the 200 ns rise IB stood at 0.75 V and was still
+falling to 0.64 V (ff_hot), so the two Vc ramps at VADJ = IB and IB + 15 mV read 60.83 and 61.01 mV, a slope of
+0.0125 V/V, and a third ramp back at VADJ = IB read 51.72 mV. The VADJ steps were the same with both references
+(-7.57 mV early); the small change in the reference's settling moved the slope. Between its levels the bench also
+stepped VCTL from 1.0 to 1.6 V in 2 ns, which through the start-up capacitor held S at 0.4 V and bent IB for about
+100 ns. The loop's decks now wait 1 us after each rise, move between levels at the rise's pace, and read Vc again
+with VADJ back at IB. At ff_hot the slope at 1.0 V then reads 0.444 V/V (Vc 49.65, 56.05 and 49.12 mV) and the fine
+Vc steps +3.69 and -3.60 mV (``signoff sim``, extracted pair), and the model's loop parameters, which come from the
+same decks, changed with them.

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from vigrect import loop
+from vigrect import controller, loop
 from vigrect.measure import MeasureError
 
 
@@ -128,3 +128,28 @@ def test_report_fails_when_the_bench_raises(capsys):
         raise MeasureError("no sample edge")
     assert ngspice.report("loop", broken) == 1
     assert "loop: no sample edge" in capsys.readouterr().err
+
+
+def test_mismatch_run_reads_the_reset_ramp_before_any_other_pulse():
+    stimulus, entry = loop.mismatch_schedule(1.3)
+    reset_begin, reset_end = entry["reset"]
+    set_begin, set_end = entry["set"]
+    first_hold = entry["offset"][0][1]
+    assert reset_begin == pytest.approx(controller.SETTLE)
+    assert reset_end < set_begin < set_end < first_hold
+    assert [hold for hold, *_ in entry["offset"]] == loop.offset_holds()
+    # the ramps run at the controller bench's rate over its spans
+    assert reset_end - reset_begin > (0.09 - 0.02) / 1e5
+    assert set_end - set_begin > 0.05 / 1e5
+    assert stimulus.now > first_hold
+
+
+def test_mismatch_deck_saves_the_comparator_output(tmp_path):
+    from test_rectbench import cells, header
+
+    stimulus, _ = loop.mismatch_schedule(1.0)
+    text = loop.deck(header(tmp_path), cells(tmp_path, ["bulk_switch", "bias"]), stimulus, True, loop.MISMATCH_RAW,
+                     inner=loop.MISMATCH_INNER)
+    assert "save v(xada.out)" in text and "save v(xadb.gate)" in text
+    assert f"write {loop.MISMATCH_RAW}" in text
+    assert "EADJA VADJA DVS IBA 0 1" in text and "VDV DVS 0 pwl( 0 0 )" in text.replace("\n+", "")

@@ -1,3 +1,7 @@
+"""Model bench: the transistor run, the parameters from block readings and the shared nominal ones."""
+
+import os
+
 import numpy as np
 import pytest
 
@@ -75,3 +79,100 @@ def test_transistor_run_not_steady_at_3us_is_judged_at_4us_on_one_longer_run(tmp
     _, stop = modelbench.transistor_pce(str(tmp_path), header(tmp_path), cells(tmp_path, LEAVES), 1.0)
     assert stop == pytest.approx(4e-6)
     assert len(decks) == 2 and "tran 0.1n 5u " in decks[1]
+
+
+def sample_header(folder, switch="1", sample=1):
+    """A header as signoff writes it for a sample: its number in the comment and its seed."""
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as stream:
+        stream.write(f"* tt vpk=1.5 sample {sample}\n.param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n"
+                     f".option seed={sample} \n.temp 27\n")
+    return path
+
+
+def test_a_sample_is_told_by_its_mismatch_switch(tmp_path):
+    assert modelbench.mismatch_switch(sample_header(tmp_path)) is True
+    assert modelbench.mismatch_switch(sample_header(tmp_path, "0")) is False
+    with pytest.raises(RuntimeError, match="MC_MM_SWITCH"):
+        modelbench.mismatch_switch(header(tmp_path))
+
+
+def nominal():
+    tables = {"level": [0.5, 1.0, 1.5, 2.0], "switch_ohm": [100, 20, 10, 8], "nmos_ohm": [50, 5, 3, 2],
+              "leakage_a": [1e-9, 2e-9, 3e-9, 4e-9]}
+    readings = {1.3: {"static_ua": 70.0, "pulse_charge_pc": 6.0,
+                      "a": reading(2.0, 50.0, {1e8: 200.0, 4e7: 100.0}, {9e6: -5.0, 2.7e6: 25.0}, 1.5),
+                      "b": reading(4.0, 52.0, {1e8: 210.0, 4e7: 110.0}, {9e6: -4.0, 2.7e6: 26.0}, 1.5)}}
+    built = modelbench.build(tables, readings)
+    side = model.Loop(levels=[1.3], reset_slope=[0.5], sample_delay=[2e-9], start=0.0, low=-1.3, high=1.3,
+                      fine=(1e-3, 1e-3), coarse=(4e-3, 4e-3), offset=1e-3)
+    built.loops = (side, side)
+    return built
+
+
+def test_a_sample_carries_its_thresholds_with_the_nominal_delays():
+    base = nominal()
+    readings = {"a": {"offset_set_mv": 7.0, "offset_reset_mv": 45.0, "offset_mv": -3.0},
+                "b": {"offset_set_mv": 4.0, "offset_reset_mv": 60.0, "offset_mv": 5.5}}
+    carried = modelbench.carried(base, readings)
+    a, b = carried.controllers
+    assert a.set_threshold(1.3) == pytest.approx(7e-3)
+    assert b.set_threshold(1.3) == pytest.approx(4e-3)
+    for mine, theirs in zip(carried.controllers, base.controllers):
+        assert mine.on_delay(1.3, 1e8) == pytest.approx(theirs.on_delay(1.3, 1e8))
+        assert mine.off_delay(1.3, 9e6) == pytest.approx(theirs.off_delay(1.3, 9e6))
+        assert mine.blanking_time(1.3) == pytest.approx(theirs.blanking_time(1.3))
+    assert a.reset[0] == pytest.approx(45e-3) and b.reset[0] == pytest.approx(60e-3)
+    assert [side.offset for side in carried.loops] == pytest.approx([-3e-3, 5.5e-3])
+    assert carried.static(1.3) == base.static(1.3)
+    # the nominal parameters are left as they were
+    assert base.controllers[0].set_threshold(1.3) == pytest.approx(2e-3)
+    assert [side.offset for side in base.loops] == pytest.approx([1e-3, 1e-3])
+
+
+def test_nominal_parameters_are_made_once_without_mismatch_and_shared(tmp_path, monkeypatch):
+    made = []
+
+    def parameters(folder, header_path, netlist, levels):
+        made.append((folder, open(header_path).read()))
+        return nominal()
+
+    monkeypatch.setattr(modelbench, "parameters", parameters)
+    netlist = cells(tmp_path, LEAVES)
+    values = []
+    for name, switch, sample in (("tt_vpk_1.5_sample_1", "1", 1), ("tt_vpk_1.5_sample_2", "1", 2),
+                                 ("tt_vpk_1.5", "0", 1)):
+        folder = tmp_path / "model_offsets" / name
+        folder.mkdir(parents=True)
+        values.append(modelbench.nominal_parameters(str(folder), sample_header(folder, switch, sample), netlist,
+                                                    [1.29]))
+    assert len(made) == 1
+    folder, text = made[0]
+    assert folder == str(tmp_path / "model_offsets" / "nominal_tt_vpk_1.5")
+    assert text == ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.temp 27\n"
+    assert all(value.static(1.3) == values[0].static(1.3) for value in values)
+
+    # another circuit makes them again
+    with open(netlist, "a") as stream:
+        stream.write("* changed\nR1 a b 1\n")
+    folder = tmp_path / "model_offsets" / "tt_vpk_1.5_sample_3"
+    folder.mkdir()
+    modelbench.nominal_parameters(str(folder), sample_header(folder), netlist, [1.29])
+    assert len(made) == 2
+
+
+def test_failed_nominal_parameters_fail_every_run_of_the_point(tmp_path, monkeypatch):
+    calls = []
+
+    def parameters(*arguments):
+        calls.append(1)
+        raise RuntimeError("ngspice failed on run.sp")
+
+    monkeypatch.setattr(modelbench, "parameters", parameters)
+    netlist = cells(tmp_path, LEAVES)
+    for name in ("ss_cold_vpk_1.2_sample_1", "ss_cold_vpk_1.2_sample_2"):
+        folder = tmp_path / name
+        folder.mkdir()
+        with pytest.raises(RuntimeError, match="nominal parameters in .*nominal_ss_cold_vpk_1.2: ngspice failed"):
+            modelbench.nominal_parameters(str(folder), sample_header(folder), netlist, [1.03])
+    assert len(calls) == 1

@@ -9,7 +9,7 @@ import pytest
 from conftest import CASES, PERIOD, RectRun, uneven_time, write_raw
 from test_post import dense_reference
 from test_rectbench import LEAVES, cells, header
-from vigrect import restartbench
+from vigrect import rectbench, restartbench, sibling
 from vigrect.netlist import NetlistError
 
 US = 1e-6
@@ -96,3 +96,61 @@ def test_garbled_run_fails(tmp_path):
     path.write_bytes(path.read_bytes()[:-4000])
     with pytest.raises(ValueError):
         restartbench.figures(str(tmp_path))
+
+
+def points(tmp_path):
+    """The rect and restart folders of one point in one spec folder, with the same models and cells."""
+    rect = tmp_path / "spec" / "rect" / "tt_vpk_1.2"
+    mine = tmp_path / "spec" / "restart" / "tt_vpk_1.2"
+    for folder in (rect, mine):
+        folder.mkdir(parents=True)
+        header(str(folder))
+        cells(str(folder), LEAVES)
+    return rect, mine
+
+
+def test_the_rect_run_at_the_point_is_read_and_not_run_again(tmp_path, monkeypatch):
+    rect, mine = points(tmp_path)
+    restart_run(str(rect))
+    shutil.copy(rect / "cells.spice", mine / "cells.spice")
+    sibling.mark(str(rect), True, [("pce_pct", 70.0)])
+
+    def run(*arguments):
+        raise AssertionError("simulated again")
+
+    monkeypatch.setattr(restartbench.ngspice, "run", run)
+    values = dict(restartbench.run(str(mine), os.path.join(mine, "header.spice"), os.path.join(mine, "cells.spice")))
+    assert values["steady"] == 1
+    assert not os.path.exists(mine / "run.sp")
+
+
+def test_a_rect_run_without_waveforms_fails_the_restart(tmp_path):
+    rect, mine = points(tmp_path)
+    sibling.mark(str(rect), False, error="ngspice failed on run.sp")
+    with pytest.raises(RuntimeError, match="wrote no waveforms: ngspice failed"):
+        restartbench.run(str(mine), os.path.join(mine, "header.spice"), os.path.join(mine, "cells.spice"))
+
+
+def test_the_rect_run_at_the_restart_peak_goes_on_through_the_gap(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(rectbench.ngspice, "run", lambda folder, deck, text, product: decks.append(text))
+    rectbench.run(str(tmp_path), header(tmp_path), cells(tmp_path, LEAVES), restartbench.VPK)
+    assert "tran 0.1n 19u 0 0.2n" in decks[0] and "BEMF" in decks[0]
+    (tmp_path / "run.sp").write_text(decks[0])
+    assert rectbench.plain_until(str(tmp_path)) == restartbench.FIELD_OFF
+    # the rect bench saves every device terminal, for its stress row
+    assert "v(xdut.xbias.vp)" in [line.split()[1] for line in decks[0].splitlines() if line.startswith(".save")]
+    assert rectbench.stop_time(restartbench.VPK) == f"{1e6 * restartbench.FIELD_OFF:g}u"
+    rectbench.run(str(tmp_path), header(tmp_path), cells(tmp_path, LEAVES), 1.5)
+    assert "tran 0.1n 5.5u " in decks[1] and "BEMF" not in decks[1]
+    (tmp_path / "run.sp").write_text(decks[1])
+    assert rectbench.plain_until(str(tmp_path)) is None
+
+
+def test_the_rect_figures_of_a_run_through_the_gap_are_those_of_its_start(tmp_path):
+    """The start from zero is read up to the field's end, before the output collapses."""
+    rect = restart_run(str(tmp_path))
+    (tmp_path / "run.sp").write_text(f"Vigrect whole rectifier, {restartbench.TITLE}\n")
+    waves = rectbench.start_waves(str(tmp_path))
+    assert waves["time"][-1] == pytest.approx(restartbench.FIELD_OFF, rel=1e-3)
+    assert waves["vout"][-1] > 0.9 * rect.v0

@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from vigrect import measure  # noqa: E402
-from vigrect.raw import RawError, read_raw  # noqa: E402
+from vigrect.raw import RawError  # noqa: E402
+from vigrect.rectbench import start_waves  # noqa: E402
 
 
 def node(waves, name):
@@ -28,7 +29,7 @@ def first(times, what):
 
 def stages(folder):
     """Delays in ns of the last complete gate pulse of switch A, with VCTL at that pulse."""
-    waves = read_raw(os.path.join(folder, "rect.raw"))
+    waves = start_waves(folder)
     t, acp, vout, vctl = (waves[name] for name in ("time", "acp", "vout", "vctl"))
     gate = node(waves, "gate")
     fall, rise = measure.gate_pulses(t, gate, vctl)[-2]

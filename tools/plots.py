@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..")
 from tools.runtable import printed  # noqa: E402
 from vigrect import measure, post  # noqa: E402
 from vigrect.netlist import deck_mosfets  # noqa: E402
-from vigrect.raw import read_raw  # noqa: E402
+from vigrect.rectbench import start_waves  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLE = {"tt": "C0-o", "ss_cold": "C1-s", "ff_hot": "C3-^"}
@@ -96,7 +96,7 @@ def sweeps(sweep, out):
 
 
 def waves_of(folder):
-    waves = read_raw(os.path.join(folder, "rect.raw"))
+    waves = start_waves(folder)
     devices = deck_mosfets(os.path.join(folder, "run.sp"), (folder, os.getcwd()))
     return waves, devices
 

@@ -55,7 +55,7 @@ OFF_GUARD, OFF_FIT = 1.2e-9, 2e-9
 # A 5 ns step limit with trtol=1 read within 0.3 mV of a 0.2 ns limit in half the CPU
 # time (tt, 1.3 V); the slow ramps need no finer steps.
 TMAX = 5e-9
-# The model's block runs, here and in the loop's decks for the model. A relative tolerance of
+# The model's block runs, here and in the loop's decks. A relative tolerance of
 # 1e-3 against 1e-4 moved model_offsets at tt and 1.5 V peak by 0.004 points of PCE, with the
 # same reader offset (4.5 mV), in 54% of the CPU time; trtol stays 1, since at the default
 # the reader offset read -1.5 mV.

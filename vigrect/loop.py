@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from vigrect import measure, ngspice
+from vigrect import controller, measure, ngspice
 from vigrect.controller import DIODES, Stimulus, includes, wrapped
 from vigrect.measure import MeasureError
 from vigrect.raw import read_raw
@@ -19,11 +19,16 @@ THRESHOLD_RAW = "loop_threshold.raw"
 # and the reader sees it there whatever the off path's delay.
 LOW = 0.0
 QUICK = 2e-9
-SETTLE = 300e-9
+# After each rise the reference settles before the first pulse: IB fell from 0.75 to 0.64 V
+# over the first microsecond at ff_hot and VCTL 1.0 V, and Vc read 9 mV apart at the same VADJ
+# 300 ns and 800 ns after the rise.
+SETTLE = 1.0e-6
 
 # The output rises from zero, as in the rectifier, so that READY starts low and the pump
 # presets VADJ to IB. Held at its level from the start, the operating point had READY
-# high and left VADJ 0.2 V below IB (tt, 1.0 V).
+# high and left VADJ 0.2 V below IB (tt, 1.0 V). It moves from one level to the next at
+# the same pace: a 2 ns step from 1.0 to 1.6 V coupled into the reference's start-up node
+# through its capacitor to VCTL, held S at 0.4 V and bent IB for about 100 ns (ff_hot).
 RISE = 200e-9
 ARM = 30e-9
 # The plateau holds the latch through blanking, so it must stay above the largest Vc the
@@ -50,14 +55,16 @@ RUN = 3
 # hold: no pulses for 10 us with the last reading early, so DN stays high throughout
 IDLE = 10e-6
 
-# Vc against VADJ, with VADJ forced to V(IB) + dv
-DV = (0.0, 0.015)
+# Vc against VADJ, with VADJ forced to V(IB) + dv; dv returns to zero, so that what is left of
+# the reference's settling cancels from the slope as far as it is steady.
+DV = (0.0, 0.015, 0.0)
 RAMP_FROM, RAMP_TO, RAMP_RATE = 0.12, -0.01, 1e6
 
 TMAX = 2e-9
-# The loop bench's rows read Vc steps of 0.09 to 0.16 mV against 0.1 mV limits, so its own runs
-# keep the tight tolerance; the model's block runs pass the controller's looser options.
-OPTIONS = "method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 trtol=1"
+# The loop and hold benches run with the model's block-run options: against a relative tolerance
+# of 1e-4 their Vc steps at ff_hot moved by 0.4% and the hold by 0.002 steps, in 56% of the CPU
+# time (signoff sim, extracted pair).
+OPTIONS = controller.OPTIONS
 
 CIRCUIT = """\
 * each diode's output and controller supply, joined as at the storage capacitor
@@ -125,7 +132,7 @@ def schedule(levels, offsets=True, steps=True, idle=False):
     stimulus = Stimulus(("vouts", "vin"), (0.0, LOW))
     plan = []
     for index, level in enumerate(levels):
-        stimulus.move("vouts", QUICK if index else RISE, level)
+        stimulus.move("vouts", RISE, level)
         stimulus.wait(SETTLE)
         entry = {"level": level, "offset": [], "steps": []}
         for name, holds, wanted in (("offset", offset_holds(), offsets), ("steps", step_holds(), steps)):
@@ -144,7 +151,7 @@ def threshold_schedule(levels):
     stimulus = Stimulus(("vouts", "vin", "dv"), (0.0, LOW, DV[0]))
     plan = []
     for index, level in enumerate(levels):
-        stimulus.move("vouts", QUICK if index else RISE, level)
+        stimulus.move("vouts", RISE, level)
         stimulus.wait(SETTLE)
         entry = {"level": level, "ramps": []}
         for dv in DV:
@@ -160,28 +167,93 @@ def threshold_schedule(levels):
     return stimulus, plan
 
 
+# What mismatch moves, for model_offsets: both comparators' set and reset thresholds, read on the
+# controller bench's slow ramps, and the reader's offset on the ladder, in one run. As in the
+# controller bench, the output is held at its level from the start and VADJ is forced to IB:
+# the pump's preset left VADJ 34 to 37 mV above IB (tt, VCTL 1.29 V), where the reset threshold
+# lies above the ramp's 90 mV start. The reader's reading does not depend on VADJ.
+MISMATCH_RAW = "mismatch.raw"
+MISMATCH_INNER = INNER + ("out",)
+
+
+def mismatch_schedule(level):
+    stimulus = Stimulus(("vouts", "vin", "dv"), (level, LOW, 0.0))
+    stimulus.wait(controller.SETTLE)
+    entry = {"level": level}
+
+    begin = stimulus.now
+    stimulus.wait(controller.ARM)
+    stimulus.move("vin", (level + controller.RESET_FROM - LOW) / controller.STEEP, level + controller.RESET_FROM)
+    stimulus.wait(2 * BLANK_HOLD)
+    end = stimulus.move("vin", (controller.RESET_FROM - controller.RESET_TO) / controller.RATE,
+                        level + controller.RESET_TO)
+    entry["reset"] = (begin, end)
+    stimulus.move("vin", QUICK, LOW)
+
+    begin = stimulus.now
+    stimulus.wait(controller.ARM)
+    stimulus.move("vin", QUICK, level + controller.SET_FROM)
+    end = stimulus.move("vin", (controller.SET_TO - controller.SET_FROM) / controller.RATE, level + controller.SET_TO)
+    entry["set"] = (begin, end)
+    stimulus.move("vin", QUICK, LOW)
+
+    entry["offset"] = [(hold, *pulse(stimulus, level, hold)) for hold in offset_holds()]
+    stimulus.wait(ARM)
+    return stimulus, entry
+
+
+def mismatch_read(waves, entry):
+    """Per diode: set and reset thresholds and the reader's offset, in mV."""
+    t = waves["time"]
+    readings = {}
+    for diode in DIODES:
+        vin, vout, vctl = waves[f"v(in{diode})"], waves[f"v(vout{diode})"], waves[f"v(vctl{diode})"]
+        out, gate = waves[f"v(xad{diode}.out)"], waves[f"v(xad{diode}.gate)"]
+        try:
+            begin, end = entry["set"]
+            keep = (t >= begin) & (t <= end)
+            set_mv = measure.offset_set_mv(t[keep], vin[keep], vout[keep], out[keep], vctl[keep],
+                                           rate=controller.RATE)
+            begin, end = entry["reset"]
+            keep = (t >= begin) & (t <= end)
+            reset_mv = measure.offset_reset_mv(t[keep], vin[keep], vout[keep], gate[keep], vctl[keep],
+                                               rate=controller.RATE)
+            pulses = [forced_pulse(waves, diode, *p) for p in entry["offset"]]
+        except MeasureError as error:
+            raise MeasureError(f"at VOUT {entry['level']:g} V, diode {diode}: {error}") from None
+        readings[diode] = {"offset_set_mv": set_mv, "offset_reset_mv": reset_mv,
+                           "offset_mv": reader_offset_mv(pulses)}
+    return readings
+
+
+def mismatch_run(folder, header, netlist, level):
+    stimulus, entry = mismatch_schedule(level)
+    waves = simulate(folder, header, netlist, stimulus, True, MISMATCH_RAW, MISMATCH_INNER)
+    return mismatch_read(waves, entry)
+
+
 # deck
 
-def deck(header, netlist, stimulus, forced, raw, options=OPTIONS):
+def deck(header, netlist, stimulus, forced, raw, inner=INNER):
     lines = ["Vigrect adaptive loop, two active diodes on a held output"]
     lines += [f".include {path}" for path in includes(header, netlist)]
     sources = {name: wrapped(["pwl("] + stimulus.pwl(name).split() + [")"]) for name in ("vouts", "vin")}
     forcing = FORCING.format(dv=wrapped(["pwl("] + stimulus.pwl("dv").split() + [")"])) if forced else ""
     lines += ["", CIRCUIT.format(low=LOW, forcing=forcing, **sources)]
-    saves = NETS + [f"v(xad{diode}.{net})" for diode in DIODES for net in INNER]
-    control = [".control", "set num_threads=1", f"option {options}"]
+    saves = NETS + [f"v(xad{diode}.{net})" for diode in DIODES for net in inner]
+    control = [".control", "set num_threads=1", f"option {OPTIONS}"]
     control += [f"save {name}" for name in saves]
     control.append(f"tran 0.1n {stimulus.now:.6g} 0 {TMAX:g}")
     control += ["set filetype=binary", f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n" + "\n".join(control) + "\n"
 
 
-def simulate(folder, header, netlist, stimulus, forced, raw, options=OPTIONS):
+def simulate(folder, header, netlist, stimulus, forced, raw, inner=INNER):
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise FileNotFoundError(f"{path} not found")
     name = os.path.splitext(raw)[0] + ".sp"
-    return read_raw(ngspice.run(folder, name, deck(header, netlist, stimulus, forced, raw, options), raw))
+    return read_raw(ngspice.run(folder, name, deck(header, netlist, stimulus, forced, raw, inner), raw))
 
 
 # readings
@@ -302,14 +374,14 @@ def threshold_read(waves, plan):
     return readings
 
 
-def run(folder, header, netlist, levels, offsets=True, steps=True, idle=False, options=OPTIONS):
+def run(folder, header, netlist, levels, offsets=True, steps=True, idle=False):
     stimulus, plan = schedule(levels, offsets, steps, idle)
-    return read(simulate(folder, header, netlist, stimulus, False, RAW, options), plan)
+    return read(simulate(folder, header, netlist, stimulus, False, RAW), plan)
 
 
-def thresholds(folder, header, netlist, levels, options=OPTIONS):
+def thresholds(folder, header, netlist, levels):
     stimulus, plan = threshold_schedule(levels)
-    return threshold_read(simulate(folder, header, netlist, stimulus, True, THRESHOLD_RAW, options), plan)
+    return threshold_read(simulate(folder, header, netlist, stimulus, True, THRESHOLD_RAW), plan)
 
 
 def vc_slope(values):
@@ -320,16 +392,22 @@ def vc_slope(values):
     return float(slope)
 
 
-# command bench: the latch bench's loop figures
+# command benches: the latch bench's loop figures, and VADJ's hold
 
 LEVELS = (1.0, 1.6)
 
 
+def fine_steps(readings, level, diode):
+    """The fine VADJ steps (late, early) of one diode at one level, in mV."""
+    fine_late, _, fine_early, _ = readings[level][diode]["steps_mv"]
+    return fine_late, fine_early
+
+
 def bench(folder, header, netlist, levels=LEVELS):
-    """Signed Vc steps after forced late and early readings, the sample delay and VADJ's hold."""
-    readings = run(folder, header, netlist, levels, offsets=False, steps=True, idle=True)
+    """Signed Vc steps after forced late and early readings, and the sample delay."""
+    readings = run(folder, header, netlist, levels, offsets=False, steps=True)
     vc = thresholds(folder, header, netlist, levels)
-    late, early, coarse_late, coarse_early, samples, drifts = [], [], [], [], [], []
+    late, early, coarse_late, coarse_early, samples = [], [], [], [], []
     for level in levels:
         for diode in DIODES:
             reading = readings[level][diode]
@@ -340,7 +418,6 @@ def bench(folder, header, netlist, levels=LEVELS):
             early.append(slope * fine_early)
             coarse_early.append(slope * coarse_early_mv)
             samples += reading["sample_ns"]
-            drifts.append(abs(reading["drift_mv"]) / min(abs(fine_late), abs(fine_early)))
     return [
         ("step_late_mv", min(late)),
         ("step_early_mv", max(early)),
@@ -349,13 +426,30 @@ def bench(folder, header, netlist, levels=LEVELS):
         ("step_max_mv", max(max(late), -min(early))),
         ("sample_ns", max(samples)),
         ("sample_ns", min(samples)),
-        ("drift_steps", max(drifts)),
     ]
 
 
+def hold_bench(folder, header, netlist, levels=LEVELS):
+    """VADJ's drift over IDLE without pulses after an early reading, in the smaller fine step of its diode."""
+    readings = run(folder, header, netlist, levels, offsets=False, steps=True, idle=True)
+    drifts = []
+    for level in levels:
+        for diode in DIODES:
+            steps = fine_steps(readings, level, diode)
+            drifts.append(abs(readings[level][diode]["drift_mv"]) / min(abs(step) for step in steps))
+    return [("drift_steps", max(drifts))]
+
+
+BENCHES = {"loop": bench, "hold": hold_bench}
+
+
 def main(argv):
-    return ngspice.report("loop", lambda: bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                                os.environ["SIGNOFF_NETLIST"]))
+    name = argv[1] if len(argv) > 1 else "loop"
+    if len(argv) > 2 or name not in BENCHES:
+        sys.stderr.write(f"usage: python3 -m vigrect.loop [{'|'.join(BENCHES)}]\n")
+        return 1
+    return ngspice.report(name, lambda: BENCHES[name](os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                                      os.environ["SIGNOFF_NETLIST"]))
 
 
 if __name__ == "__main__":

@@ -1,20 +1,25 @@
 """Command benches of the model: model (against the transistors) and model_offsets (20 offset samples)."""
 
+import dataclasses
+import fcntl
 import os
+import pickle
+import re
 import sys
 
 import numpy as np
 
-from vigrect import controller, devices, jitter, loop, measure, model, ngspice
+from vigrect import controller, devices, jitter, loop, measure, model, ngspice, sibling
 from vigrect.raw import read_raw
 from vigrect.rectbench import TRAN, deck
 
-# The transistor run starts with the output 10% above the model's level and is extended until
-# the steady-state check holds. The tank starts empty and its build-up takes back about 12% of
-# the output. Charged to the model's level itself, ss_cold at 1.2 V sagged into a stalled state
-# at 0.67 V (PCE 37%) that the start from zero never reaches.
-# A run that is not steady at 3 us is run once more to 5 us and judged at 4 and 5 us on that
-# one run, cut at each stop, rather than run again from zero for each.
+# In a signoff run the transistor figure is the PCE of the rect run at the same point, which
+# starts from zero output. Run alone, the bench makes its own transistor run: it starts with
+# the output 10% above the model's level and is extended until the steady-state check holds.
+# The tank starts empty and its build-up takes back about 12% of the output. Charged to the
+# model's level itself, ss_cold at 1.2 V sagged into a stalled state at 0.67 V (PCE 37%) that
+# the start from zero never reaches. A run that is not steady at 3 us is run once more to 5 us
+# and judged at 4 and 5 us on that one run, cut at each stop, rather than run again from zero.
 PRECHARGED_RUNS = ((3e-6,), (4e-6, 5e-6))
 PRECHARGE = 1.1
 PRECHARGED_SAVES = ".save v(acp) v(acn) v(vout) i(vacp) i(vload)"
@@ -32,8 +37,8 @@ def levels_for(vpk, shares=LEVELS):
 def parameters(folder, header, netlist, levels):
     """The model's parameters from block runs at this corner and sample."""
     built = build(devices.run(folder, header, netlist), controller.run(folder, header, netlist, levels))
-    built.loops = loops(loop.run(folder, header, netlist, levels, options=controller.OPTIONS),
-                        loop.thresholds(folder, header, netlist, levels, options=controller.OPTIONS))
+    built.loops = loops(loop.run(folder, header, netlist, levels),
+                        loop.thresholds(folder, header, netlist, levels))
     return built
 
 
@@ -86,6 +91,86 @@ def build(device_tables, readings):
         controllers=tuple(diodes))
 
 
+# model_offsets: the point's nominal parameters, made once in a signoff run and shared by its
+# samples, which read only what mismatch moves (design review: CI after the model)
+
+MISMATCH = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", re.I | re.M)
+SAMPLE = re.compile(r"_sample_\d+$")
+SEED = re.compile(r"^\.option\s+seed\s*=\s*\S+\s*$", re.I)
+
+
+def mismatch_switch(header):
+    """True for a mismatch sample: the header's MC_MM_SWITCH, which signoff sets to 1 there."""
+    found = MISMATCH.findall(open(header).read())
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise RuntimeError(f"{header} does not set MC_MM_SWITCH once to 0 or 1")
+    return found[0] == "1"
+
+
+def nominal_header(text):
+    """A run's header with mismatch switched off, and without the lines that tell its samples apart:
+    the comments and the seed, which nothing draws on without mismatch."""
+    text = MISMATCH.sub(".param MC_MM_SWITCH=0", text)
+    return "".join(line for line in text.splitlines(keepends=True)
+                   if not line.lstrip().startswith("*") and not SEED.match(line))
+
+
+def nominal_parameters(folder, header, netlist, levels):
+    """The parameters without mismatch at this run's corner and peak.
+
+    The first run of the point to take the lock makes them from block runs, with the header's
+    mismatch switched off, in a folder beside the runs; the others wait and read them. A
+    folder left by another circuit or other models is made again.
+    """
+    point = SAMPLE.sub("", os.path.basename(os.path.abspath(folder)))
+    shared = os.path.join(os.path.dirname(os.path.abspath(folder)), f"nominal_{point}")
+    os.makedirs(shared, exist_ok=True)
+    text = nominal_header(open(header).read())
+    key = [text, open(netlist).read(), levels]
+    path = os.path.join(shared, "parameters.pickle")
+    with open(os.path.join(shared, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(path):
+            with open(path, "rb") as stream:
+                kept = pickle.load(stream)
+            if kept["key"] == key:
+                if kept["error"]:
+                    raise RuntimeError(f"nominal parameters in {shared}: {kept['error']}")
+                return kept["parameters"]
+        models = os.path.join(shared, "header.spice")
+        with open(models, "w") as stream:
+            stream.write(text)
+        made, error = None, ""
+        try:
+            made = parameters(shared, models, netlist, levels)
+        except (OSError, RuntimeError, ValueError) as failure:
+            error = " ".join(str(failure).split()) or type(failure).__name__
+        with open(path + ".part", "wb") as stream:
+            pickle.dump({"key": key, "parameters": made, "error": error}, stream)
+        os.replace(path + ".part", path)
+    if error:
+        raise RuntimeError(f"nominal parameters in {shared}: {error}")
+    return made
+
+
+def carried(nominal, readings):
+    """The nominal parameters carrying a sample's thresholds and reader offsets.
+
+    Each comparator's set and reset thresholds are the sample's, and its switching
+    thresholds move with them, so that its delays stay the nominal ones; each reader's
+    offset is the sample's.
+    """
+    sides = []
+    for control, diode in zip(nominal.controllers, controller.DIODES):
+        moved_set = 1e-3 * readings[diode]["offset_set_mv"] - control.set
+        moved_reset = 1e-3 * readings[diode]["offset_reset_mv"] - control.reset
+        sides.append(dataclasses.replace(control, set=control.set + moved_set, reset=control.reset + moved_reset,
+                                         on=control.on + moved_set[:, None], off=control.off + moved_reset[:, None]))
+    loops = tuple(dataclasses.replace(side, offset=1e-3 * readings[diode]["offset_mv"])
+                  for side, diode in zip(nominal.loops, controller.DIODES))
+    return dataclasses.replace(nominal, controllers=tuple(sides), loops=loops)
+
+
 # transistor run from a precharged output
 
 def precharged_text(header, netlist, vout, stop):
@@ -126,6 +211,19 @@ def transistor_pce(folder, header, netlist, vout):
     raise measure.MeasureError(f"transistor output not steady after {1e6 * PRECHARGED_RUNS[-1][-1]:g} us")
 
 
+def rect_pce(folder):
+    """PCE of the rect run at this point of this signoff run, or None where there is none."""
+    other = sibling.rect_folder(folder)
+    if other is None:
+        return None
+    done = sibling.wait(other)
+    values = dict(done["figures"])
+    if "pce_pct" not in values:
+        raise RuntimeError(f"the rect run in {other} gave no PCE: {done['error'] or 'no figures'}")
+    sys.stderr.write(f"model: transistor PCE from the rect run in {other}\n")
+    return values["pce_pct"]
+
+
 # benches
 
 def environment():
@@ -142,7 +240,9 @@ def model_bench():
     vout = result.figures["vout_v"]
     noise_uv = jitter.input_noise_uv(folder, header, netlist, vout)
     slope = 1e6 * result.figures["reset_slope_mv_per_ns"]
-    pce_transistor, _ = transistor_pce(folder, header, netlist, vout)
+    pce_transistor = rect_pce(folder)
+    if pce_transistor is None:
+        pce_transistor, _ = transistor_pce(folder, header, netlist, vout)
     return [
         ("pce_error_pp", abs(pce_model - pce_transistor)),
         ("pce_model_pct", pce_model),
@@ -156,7 +256,13 @@ def model_bench():
 def model_offsets_bench():
     folder, header, netlist, vpk = environment()
     source = model.fixture()
-    params = parameters(folder, header, netlist, levels_for(vpk, (SAMPLE_LEVEL,)))
+    levels = levels_for(vpk, (SAMPLE_LEVEL,))
+    # a sample reads its own offsets first, while the point's first run makes the nominal parameters
+    sample = mismatch_switch(header)
+    readings = loop.mismatch_run(folder, header, netlist, levels[0]) if sample else None
+    params = nominal_parameters(folder, header, netlist, levels)
+    if sample:
+        params = carried(params, readings)
     result = model.simulate(params, source, model.emf_for(vpk), 0.85 * vpk)
     # both readers' offsets of this sample, printed under one name for the row's two bounds
     offsets = [1e3 * side.offset for side in params.loops]

@@ -39,7 +39,10 @@ def channel_current(waves, devices, side, vin, vout):
 
 
 def rect(folder):
-    waves = read_raw(os.path.join(folder, "rect.raw"))
+    """Figures of a start from zero, read up to its end where the run goes on through a field gap."""
+    from vigrect.rectbench import start_waves
+
+    waves = start_waves(folder)
     t = waves["time"]
     acp, acn, vout, vctl = (waves[name] for name in ("acp", "acn", "vout", "vctl"))
     vdiff = acp - acn
@@ -177,25 +180,19 @@ def number(value):
     return f"{value:.6g}"
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        sys.stderr.write(f"usage: python3 -m vigrect.post {{{','.join(BENCHES)}}} [FOLDER]\n")
-        return 1
-    bench = argv[1]
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.stderr.write(f"{bench}: no run folder (SIGNOFF_DIR is not set)\n")
-        return 1
+def collect(bench, folder):
+    """(printed, failures): the figures that could be read, and a line for each that could not.
 
-    # Missing or garbled files print nothing. A circuit that misbehaves still prints
-    # each figure that can be read, so that its rows fail rather than crash.
+    Missing or garbled files give nothing. A circuit that misbehaves still gives each figure
+    that can be read, so that its rows fail rather than crash; a bench in WHOLE gives nothing
+    once one of its figures fails.
+    """
     try:
         figures = BENCHES[bench](folder)
         if bench in WHOLE:
             figures = [(name, lambda value=value: value) for name, value in figures]
     except Exception as error:
-        sys.stderr.write(f"{bench}: {reason(error)}\n")
-        return 1
+        return [], [f"{bench}: {reason(error)}"]
     printed, failures = [], []
     for name, figure in figures:
         try:
@@ -205,14 +202,33 @@ def main(argv):
             printed.append((name, value))
         except Exception as error:
             failures.append(f"{bench}: {name}: {reason(error)}")
-    if failures and (bench in WHOLE or not printed):
-        sys.stderr.write(failures[0] + "\n")
+    if failures and bench in WHOLE:
+        return [], failures[:1]
+    return printed, failures
+
+
+def show(printed, failures):
+    """Print what collect gave; 1 when nothing could be read."""
+    if not printed:
+        sys.stderr.write((failures or ["no figure"])[0] + "\n")
         return 1
     for line in failures:
         sys.stderr.write(line + "\n")
     for name, value in printed:
         print(f"{name} = {number(value)}")
     return 0
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        sys.stderr.write(f"usage: python3 -m vigrect.post {{{','.join(BENCHES)}}} [FOLDER]\n")
+        return 1
+    bench = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.stderr.write(f"{bench}: no run folder (SIGNOFF_DIR is not set)\n")
+        return 1
+    return show(*collect(bench, folder))
 
 
 def reason(error):

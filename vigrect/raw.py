@@ -57,6 +57,11 @@ class Waves:
             raise RawError(f"{self.source}: vector {name} holds NaN or infinity")
         return column
 
+    def until(self, stop):
+        """The same vectors up to time stop, with a little room for its rounding."""
+        kept = self["time"] <= stop * (1 + 1e-6)
+        return Waves(self.names, [column[kept] for column in self._columns], self.source, self.plotname)
+
     def voltage(self, node):
         """Node voltage, with ground as zeros."""
         if node.lower() in GROUND:

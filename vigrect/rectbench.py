@@ -4,9 +4,10 @@ import os
 import re
 import sys
 
-from vigrect import ngspice, post
+from vigrect import ngspice, post, sibling
 from vigrect.netlist import NetlistError, mosfets, parse, read_lines
 from vigrect.post import probe, switches
+from vigrect.raw import read_raw
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TEMPLATE = os.path.join(ROOT, "benches", "rect.sp")
@@ -77,17 +78,50 @@ def bench_text(folder, header, netlist, vpk):
 
 
 def run(folder, header, netlist, vpk):
-    ngspice.run(folder, "run.sp", bench_text(folder, header, netlist, vpk), "rect.raw")
+    """Simulate one point; at the restart bench's peak the run goes on through its field gap."""
+    from vigrect import restartbench
+
+    if vpk == restartbench.VPK:
+        text = restartbench.bench_text(folder, header, netlist, terminals=True)
+    else:
+        text = bench_text(folder, header, netlist, vpk)
+    ngspice.run(folder, "run.sp", text, "rect.raw")
+
+
+def plain_until(folder):
+    """The end of the start from zero in a run's waveforms: the field's end where the run went on
+    through the restart bench's gap, else None for the whole run."""
+    from vigrect import restartbench
+
+    with open(os.path.join(folder, "run.sp")) as stream:
+        title = stream.readline()
+    return restartbench.FIELD_OFF if restartbench.TITLE in title else None
+
+
+def start_waves(folder):
+    """A rect run's waveforms up to the end of its start from zero."""
+    waves = read_raw(os.path.join(folder, "rect.raw"))
+    until = plain_until(folder)
+    return waves if until is None else waves.until(until)
 
 
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
-        run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VPK"]))
-    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vpk = float(os.environ["SIGNOFF_VPK"])
+    except (KeyError, ValueError) as error:
+        sys.stderr.write(f"rect: {error} is not set or not a number\n")
+        return 1
+    try:
+        run(folder, header, netlist, vpk)
+    except (OSError, RuntimeError, ValueError) as error:
+        sibling.mark(folder, False, error=str(error))
         sys.stderr.write(f"rect: {error}\n")
         return 1
-    return post.main(["post", "rect", folder])
+    printed, failures = post.collect("rect", folder)
+    sibling.mark(folder, True, printed, "; ".join(failures))
+    return post.show(printed, failures)
 
 
 if __name__ == "__main__":

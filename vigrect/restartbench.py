@@ -4,15 +4,17 @@ import os
 import re
 import sys
 
-from vigrect import measure, ngspice
+from vigrect import measure, ngspice, sibling
 from vigrect.post import channel_current
 from vigrect.netlist import NetlistError, mosfets, read_lines
 from vigrect.raw import read_raw
-from vigrect.rectbench import ROOT, TRAN, deck, save_lines
+from vigrect.rectbench import ROOT, TRAN, deck, save_lines, stop_time
 
 # The field is on for as long as the rect bench runs at 1.2 V peak, so the start from zero
-# reads its final output before the gap. RL·CL is 470 ns, so 2.5 us off leaves about 5 mV,
-# and 10.5 us after the return give the start-up row's 10 us and a last window.
+# reads its final output before the gap; the rect bench's run at that peak is this bench's
+# run, read up to FIELD_OFF for its own rows. RL·CL is 470 ns, so 2.5 us off leaves about
+# 5 mV, and 10.5 us after the return give the start-up row's 10 us and a last window.
+VPK = 1.2
 FIELD_OFF = 6.0e-6
 GAP = 2.5e-6
 EDGE = 50e-9
@@ -20,6 +22,7 @@ AFTER = 10.5e-6
 RETURN = FIELD_OFF + GAP
 STOP = RETURN + AFTER
 
+TITLE = "EMF taken away and stepped on again"
 SOURCE = os.path.join(ROOT, "benches", "source.spice")
 EMF_LINE = re.compile(r"^VEMF\s+(\S+)\s+(\S+)\s+sin\(0 \{emf\} \{fcarrier\} 0 0 0\)\s*$", re.M | re.I)
 
@@ -38,7 +41,8 @@ def gated_source():
     return text[:match.start()] + gated + text[match.end():]
 
 
-def bench_text(folder, header, netlist):
+def bench_text(folder, header, netlist, terminals=False):
+    """The rect deck with the gated source; the rect bench saves every device terminal too."""
     text = deck(header, netlist)
     if TRAN not in text:
         raise NetlistError(f"the rect deck has no '{TRAN}' line")
@@ -46,9 +50,9 @@ def bench_text(folder, header, netlist):
     if include not in text:
         raise NetlistError(f"the rect deck does not include {SOURCE}")
     text = text.replace(include, gated_source(), 1)
-    text = text.replace("EMF stepped on from zero output", "EMF taken away and stepped on again", 1)
+    text = text.replace("EMF stepped on from zero output", TITLE, 1)
     text = text.replace(TRAN, f"tran 0.1n {STOP * 1e6:.4g}u ")
-    return text.replace("{saves}", save_lines(text, folder, terminals=False))
+    return text.replace("{saves}", save_lines(text, folder, terminals=terminals))
 
 
 def figures(folder):
@@ -90,8 +94,15 @@ def figures(folder):
 
 
 def run(folder, header, netlist):
-    ngspice.run(folder, "run.sp", bench_text(folder, header, netlist), "rect.raw")
-    return figures(folder)
+    """Figures from the rect run at this point where this signoff run has one, else from a run here."""
+    other = sibling.rect_folder(folder)
+    if other is None:
+        ngspice.run(folder, "run.sp", bench_text(folder, header, netlist), "rect.raw")
+        return figures(folder)
+    done = sibling.wait(other)
+    if not done["raw"]:
+        raise RuntimeError(f"the rect run in {other} wrote no waveforms: {done['error']}")
+    return figures(other)
 
 
 def main():
@@ -99,6 +110,9 @@ def main():
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as error:
         sys.stderr.write(f"restart: {error} is not set\n")
+        return 1
+    if stop_time(VPK) != f"{1e6 * FIELD_OFF:g}u":
+        sys.stderr.write(f"restart: the rect run at {VPK} V peak stops at {stop_time(VPK)}, not at the field's end\n")
         return 1
     return ngspice.report("restart", lambda: run(folder, header, netlist))
 

@@ -72,7 +72,7 @@ transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_u
 | project: latch_set_delay | at most 1.5 ns | 1.11 ns (ss_cold) | met |
 | project: latch_reset_delay | at most 2.0 ns | 2.47 ns (ss_cold) | missed, listed |
 | project: loop_step_late and loop_step_early, signed Vc step after a forced opening (loop bench) | above +0.1 and below -0.1 mV | +0.127 mV met; -0.0945 mV (ff_hot) | early missed, listed |
-| project: loop_hold, VADJ drift in 10 us without pulses, ff_hot (loop bench) | at most 1 fine step | 1.16 steps | missed, listed |
+| project: loop_hold, VADJ drift in 10 us without pulses, ff_hot (hold bench) | at most 1 fine step | 1.16 steps | missed, listed |
 | project: stall_vce, from 0.99 V with the tank empty, ss_cold, 1.2 V (stall bench) | at least 80% | 61.9% (VOUT 0.81 V) | missed, listed |
 | project: stall_steady | steady | steady | met |
 | project: restart_startup, after a 2.5 us field gap that empties the output, 1.2 V (restart bench) | at most 10 us from the return | 2.23 us (ss_cold) | met |
@@ -123,27 +123,33 @@ NMOS pair as resistances against their gate drive, the load, and each active dio
 threshold, an on delay against the input slope, a blanking time, a reset threshold and an off delay against
 the slope, with the controller's current against VOUT and the off switch's leakage. scipy's solve_ivp
 integrates it with events at the switch edges, and its waveforms go through the same measurement code as the
-transistor runs. Its parameters come from block runs inside each bench run, at that run's corner and sample,
-on the extracted active diode: a DC sweep of the switch and the NMOS pair (vigrect/devices.py), and one
+transistor runs. Its parameters come from block runs inside the bench runs, at their corner, on the extracted
+active diode: a DC sweep of the switch and the NMOS pair (vigrect/devices.py), and one
 transient of two active diodes that reads both comparators' offsets on the offset bench's slow ramps, the gate
 edges on fast ramps, blanking and the supply charge per pulse (vigrect/controller.py), with VADJ held at its
 preset. The adaptive loop is a state of each side in the model: a time after each switch-off the model reads
 the sign of IN - VOUT against the reader's offset and moves VADJ by one fine or coarse step, and VADJ shifts the
 reset threshold by a slope in V/V. Steps, sample delay, reader offset and that slope come from a block run of
-the same pair with forced late and early openings and one with VADJ forced (vigrect/loop.py).
+the same pair with forced late and early openings and one with VADJ forced (vigrect/loop.py). A mismatch
+sample of model_offsets runs only what mismatch moves: one transient of the pair, VADJ forced to IB, that reads both comparators'
+set and reset thresholds on the same slow ramps and both readers' offsets on the forced-opening ladder. It takes
+everything else from the point's parameters without mismatch, which the first run of the point makes once in a
+signoff run and the others read, and its switching thresholds move with its set and reset thresholds, so that
+its delays are the nominal ones.
 
 | bench | what it runs | prints |
 |---|---|---|
-| model | block runs, the model, a `.noise` run of the comparator at its switch-off trip point, and the whole rectifier on transistors from an output charged 10% above the model's level, judged steady at 3 us or else on one run to 5 us at 4 and 5 us | pce_error_pp, pce_model_pct, pce_transistor_pct, jitter_ps_estimate |
-| model_offsets | block runs in one mismatch sample, then the model with that sample's two comparators and two readers | pce_pct, reverse_pct, vce_pct, reader_offset_mv |
+| model | block runs, the model, a `.noise` run of the comparator at its switch-off trip point, and the PCE of the rect run at the same point of the same signoff run; run alone, the whole rectifier on transistors from an output charged 10% above the model's level, judged steady at 3 us or else on one run to 5 us at 4 and 5 us | pce_error_pp, pce_model_pct, pce_transistor_pct, jitter_ps_estimate |
+| model_offsets | the point's parameters without mismatch, and in a mismatch sample the run of what mismatch moves; then the model with that sample's two comparators and two readers | pce_pct, reverse_pct, vce_pct, reader_offset_mv |
 | latch | one extracted active diode walked through start-up, arming, set, blanking, reset and lock, at VCTL 1.0 and 1.6 V, VADJ held at its preset | pulses per half cycle, start-up pulses, blanking, OUT-to-GATE delays |
-| loop | the extracted pair with forced late and early openings at VCTL 1.0 and 1.6 V, 10 us without pulses, and Vc read at forced VADJ | step_late_mv and step_early_mv (signed Vc steps), coarse steps, sample_ns, drift_steps |
+| loop | the extracted pair with forced late and early openings at VCTL 1.0 and 1.6 V, and Vc read at forced VADJ | step_late_mv and step_early_mv (signed Vc steps), coarse steps, sample_ns |
+| hold | the same forced openings, each level followed by 10 us without pulses after an early reading (ff_hot, the row's corner) | drift_steps |
 | stall | the whole rectifier at ss_cold from an output charged to 0.99 V with the tank empty | vce_pct, steady |
-| restart | the whole rectifier from zero output for 6 us, the field taken away for 2.5 us with 50 ns edges (the output falls to about 5 mV), and back for 10.5 us | t90_us from the return to 90% of the plain start's output, and vce_pct, pce_pct and reverse_pct over the last 10 cycles |
+| restart | the whole rectifier from zero output for 6 us, the field taken away for 2.5 us with 50 ns edges (the output falls to about 5 mV), and back for 10.5 us: in a signoff run this is the rect run at 1.2 V peak, which goes on through the gap and reads its own rows up to the field's end | t90_us from the return to 90% of the plain start's output, and vce_pct, pce_pct and reverse_pct over the last 10 cycles |
 
-The rect deck, the decks built on it (stall, restart and the model's transistor runs) and the model's block
-runs use a relative tolerance of 1e-3; the loop bench keeps 1e-4 for its Vc steps (Design failures, CI past
-its time limit). The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
+Every transient runs at a relative tolerance of 1e-3, ngspice's default where a deck sets none: the rect deck, the decks built on it (stall, restart and the
+model's own transistor runs), the model's block runs and the loop and hold benches (Design failures, CI past its
+time limit). The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
 input noise from `.noise` divided by the input slope at switch-off. `make sweep` runs the model over amplitude,
 and over load and carrier (coil retuned) at a 1.5 V loaded peak, at the three corners into build/sweep/*.csv, and `make plots` draws the
 datasheet's curves and writes its electrical table from the last `make test` and `make sweep`
