@@ -24,7 +24,7 @@ schematic) at the corner named, from ``signoff run signoff/vigrect.toml`` unless
        the latch resets when the comparator falls with OFS asserted. The backstop is an unconditional reset
        when IN falls below VCTL/2.
      - rect at every corner at 1.2 and 1.8 V (vce_1v2, pce_1v8, reverse_1v2, reverse_1v8) with
-       pulses_per_half_cycle and lead_ns, on the extracted active diode. At 1.2 V VCE is 79.78 to 83.2% (ss_cold
+       pulses_per_half_cycle and lead_ns, on the extracted active diode. At 1.2 V VCE is 79.77 to 83.2% (ss_cold
        listed) and reverse charge 0.002 to 0.30%; at 1.8 V PCE is 72.85 to 77.5% (ff_hot listed) and reverse
        charge at most 0.25%. One pulse per half cycle everywhere from 1.2 V; lead -0.97 to 3.17 ns (listed). The static Vc is
        53 mV, above the planned 10 to 25 mV, because the comparator lags on the conduction slope (listed).
@@ -159,9 +159,9 @@ work, by reading only. The findings and their fixes are below.
        (both comparators' thresholds and both readers' offsets in one transient) against the point's
        parameters without mismatch, made once in a signoff run. The hold figure runs at ff_hot alone.
      - .ci/run on a clean clone with an empty HOME, on 8 cores of the slowest host met so far (one rect run at tt
-       and 1.5 V peak alone: 14.6 CPU-minutes): 2 hours 44 minutes, 1047.6 CPU-minutes of user time and 3.2 of system time (about 72
-       rect runs), past CI's 120 minutes and the budget of 25 rect
-       runs; the benches now run with a relative tolerance of 1e-3 (Design failures, CI past its time limit).
+       and 1.5 V peak alone: 13.5 CPU-minutes): 1 hour 49 minutes, 674.9 CPU-minutes of user time and 2.6 of
+       system time (about 50 rect runs), within CI's 120 minutes there but past the budget of 25 rect runs
+       and of 150 CPU-minutes (Design failures, CI past its time limit).
    * - 14
      - The extraction is flat and renumbered, so the rect bench's fixed switch probe does not exist, and the
        switch may come out as one device a finger.
@@ -198,7 +198,7 @@ work, by reading only. The findings and their fixes are below.
        step at every corner (loop_step_late, loop_step_early). The aperture rows are not built: in the reader's
        own testbench on the schematic, run once outside CI, it decided +-2 mV in 0.58 ns at tt and 1.5 V but
        2.54 ns at ss_cold and 1.0 V, and its aperture moved from +0.12 to +1.06 ns over corners (listed). In the
-       rect bench at ss_cold and 1.2 V peak the extracted switch-off ends 0.9 to 1.1 ns late with 0.025% reverse
+       rect bench at ss_cold and 1.2 V peak the extracted switch-off ends 0.0 to 1.0 ns late with 0.002% reverse
        charge, limited by the range of Vc rather than the reader (Design failures, compensating offset short of
        its range at ss_cold).
    * - 19
@@ -210,7 +210,7 @@ work, by reading only. The findings and their fixes are below.
        threshold.
      - model_offsets reads both readers' offsets in each of its samples and prints them (reader_offset: -4.5 to
        +12.5 mV over the 20 samples at tt, limit 15 mV); the model carries them, and its reverse charge at ss_cold
-       and 1.2 V peak is at most 1.77% over the 20 samples (model_offsets_reverse_ss, limit 2%). The offset bench
+       and 1.2 V peak is at most 0.34% over the 20 samples (model_offsets_reverse_ss, limit 2%). The offset bench
        itself does not print them, since the block
        run of model_offsets already holds the pair with the sample's mismatch. The reader's own testbench read a
        sigma of 2.90 mV over 20 samples at tt (schematic). The planted fault swaps the reader's inputs in
@@ -223,7 +223,7 @@ work, by reading only. The findings and their fixes are below.
      - The field-step run uses a two-cycle drop-out with READY high, and the hold is shown in a short bench: 10 us
        without pulses at ff_hot, less than one step of drift.
      - The hold bench holds the pair 10 us without pulses after its last reading, with DN held high, and
-       loop_hold judges the drift in fine steps at ff_hot: 1.08 steps on the extraction (signoff sim), VADJ
+       loop_hold judges the drift in fine steps at ff_hot: 1.08 steps on the extraction, VADJ
        rising 10.0 mV in 10 us at VCTL 1.6 V against a fine step of 9.25 mV, so it is listed.
        The pump's switches are L 1 um low-Vt pfets (2.5 fA/um at ff_hot). The field-step run is not built.
    * - 21

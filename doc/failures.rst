@@ -493,7 +493,23 @@ With these, .ci/run on the same host and 8 cores took 2 hours 44 minutes (1047.6
 of system time, about 72 rect runs), its vigrect spec check 126 minutes, one rect run at tt and 1.5 V peak alone
 14.6 CPU-minutes: still past CI's 120 minutes on a host this slow and past the budget of 25 rect runs. The 41
 model_offsets runs (about 7 CPU-minutes each), the ten rect runs, the six model runs and the three restart runs
-(34 CPU-minutes alone at ss_cold) are most of it; this is not mended.
+(34 CPU-minutes alone at ss_cold) are most of it. The CI host did not finish that run within its 7200 s either.
+
+The benches now share the whole-rectifier runs. The rect run at 1.2 V peak goes on through the restart bench's
+field gap and reads its own rows up to the field's end, and the restart bench reads it: at tt the figures of both
+are those of the separate runs (VCE 81.43%, restart t90 1.82 us and VCE 81.36%, ``signoff sim``). The model bench
+takes its transistor figure from the rect run at its point, which also gives it a figure at ss_cold and 1.2 V
+peak, where its own precharged run was never steady. A model_offsets sample runs one transient of what mismatch
+moves, both comparators' thresholds and both readers' offsets, against the point's parameters without mismatch,
+which the first run of the point makes and the others read: 3 CPU-minutes a sample against about 7, with the
+same reader offsets and the samples' PCE within 0.2 points. The hold runs at ff_hot alone, and the loop and hold
+benches at the model's tolerance. .ci/run on the same host and 8 cores then took 1 hour 49 minutes (674.9
+CPU-minutes of user time and 2.6 of system time, about 50 rect runs, one rect run at tt and 1.5 V peak alone
+13.5 CPU-minutes), its vigrect spec check 87 minutes and the faults 18, of which the comparator fault's 20
+offset samples, run one at a time on the one core that signoff gives each of five faults, took 16. That fault
+now runs under signoff/active_diode.toml (268 s there). CI fits its 120 minutes on this host with little to
+spare and is still past the budget of 25 rect runs; the three 19 us rect runs at 1.2 V peak and the 40 samples
+are most of it. This is not mended.
 
 Loop step after the reference's mend
 ------------------------------------

@@ -39,13 +39,14 @@ comparator, compensation, reader and pump) drawn and extracted (capacitance only
 other blocks (nlower, bulk switches, reference) as schematics. The EMF is set at tt for each loaded peak on the
 fixed design's extraction and held at the other corners, so the measured peak differs there. The rectifier
 starts from zero output in every run, and the figures are taken over the last 10 carrier cycles of a 6 us
-transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_us to fail.
+start at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_us to fail; at 1.2 V peak the same
+run then goes on through the restart bench's field gap.
 
 | row | limit | worst figure (extracted) | status |
 |---|---|---|---|
 | main_tt: PCE at 1.5 V, tt | at least 75% | 75.32% | met |
 | main: VCE at 1.5 V | at least 80% | 86.6% (ss_cold) | met |
-| vce_1v2: VCE at 1.2 V | at least 80% | 79.78% (ss_cold) | missed, listed |
+| vce_1v2: VCE at 1.2 V | at least 80% | 79.77% (ss_cold) | missed, listed |
 | pce_1v8: PCE at 1.8 V | at least 75% | 72.85% (ff_hot) | missed, listed |
 | reverse_1v2: reverse charge at 1.2 V | at most 2% | 0.30% (ff_hot) | met |
 | reverse_1v8: reverse charge at 1.8 V | at most 2% | 0.25% (ff_hot) | met |
@@ -53,11 +54,11 @@ transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_u
 | controller_power at 1.5 V, tt | at most 400 uW | 368 uW | met |
 | comparator_offset, 20 samples at tt | within 15 mV | -5.3 to +8.1 mV | met |
 | comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 8.06 mV | met |
-| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench) | at most 3 points | no figure at ss_cold, 1.2 V (transistor run not steady after 5 us); 0.14 to 1.52 points at the five other points (1.52 at tt, 1.2 V) | missed, listed |
-| model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 76.14% | met |
-| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.22% | met |
+| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench, against the rect run at the same point) | at most 3 points | 0.11 to 1.39 points (1.39 at tt, 1.2 V) | met |
+| model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 76.19% | met |
+| project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.23% | met |
 | project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.0021% | met |
-| project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 1.77% (sample 3) | met |
+| project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 0.34% (sample 4) | met |
 | project: reader_offset, both readers of each of 20 samples, tt, 1.5 V (model_offsets) | within 15 mV | -4.5 to +12.5 mV | met |
 | vce_1v8_stretch | at least 90% | 89.5% (ss_cold) | missed (stretch) |
 | operation_1v0_stretch | at least 80% at 1.0 V, tt | no figure: output not steady (about 0.57 V) | missed (stretch) |
@@ -71,8 +72,8 @@ transient at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_u
 | project: latch_blanking | 1.5 to 3 ns | 1.30 (ff_hot) to 3.83 ns (ss_cold) | missed, listed |
 | project: latch_set_delay | at most 1.5 ns | 1.11 ns (ss_cold) | met |
 | project: latch_reset_delay | at most 2.0 ns | 2.47 ns (ss_cold) | missed, listed |
-| project: loop_step_late and loop_step_early, signed Vc step after a forced opening (loop bench) | above +0.1 and below -0.1 mV | +0.127 mV met; -0.0945 mV (ff_hot) | early missed, listed |
-| project: loop_hold, VADJ drift in 10 us without pulses, ff_hot (hold bench) | at most 1 fine step | 1.16 steps | missed, listed |
+| project: loop_step_late and loop_step_early, signed Vc step after a forced opening (loop bench) | above +0.1 and below -0.1 mV | +0.92 and -1.82 mV (ss_cold) | met |
+| project: loop_hold, VADJ drift in 10 us without pulses, ff_hot (hold bench) | at most 1 fine step | 1.08 steps | missed, listed |
 | project: stall_vce, from 0.99 V with the tank empty, ss_cold, 1.2 V (stall bench) | at least 80% | 61.9% (VOUT 0.81 V) | missed, listed |
 | project: stall_steady | steady | steady | met |
 | project: restart_startup, after a 2.5 us field gap that empties the output, 1.2 V (restart bench) | at most 10 us from the return | 2.23 us (ss_cold) | met |
@@ -87,15 +88,15 @@ The rect bench at each corner and peak (extracted active diode, `signoff run`):
 | figure | tt 1.2 V | tt 1.5 V | tt 1.8 V | ss_cold 1.2 V | ss_cold 1.5 V | ss_cold 1.8 V | ff_hot 1.2 V | ff_hot 1.5 V | ff_hot 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|
 | measured input peak (V) | 1.191 | 1.476 | 1.764 | 1.249 | 1.519 | 1.804 | 1.117 | 1.403 | 1.683 |
-| VCE (%) | 81.4 | 87.6 | 90.2 | 79.78 | 86.6 | 89.5 | 83.2 | 88.6 | 91.1 |
+| VCE (%) | 81.4 | 87.6 | 90.2 | 79.77 | 86.6 | 89.5 | 83.2 | 88.6 | 91.1 |
 | PCE (%) | 72.2 | 75.3 | 76.0 | 74.0 | 76.7 | 77.5 | 68.8 | 71.8 | 72.9 |
 | reverse charge (%) | 0.002 | 0.002 | 0.002 | 0.002 | 0.000 | 0.000 | 0.30 | 0.27 | 0.25 |
 | t90 (us) | 1.62 | 1.43 | 1.40 | 1.84 | 1.51 | 1.40 | 1.55 | 1.43 | 1.36 |
-| controller power (uW) | 192 | 368 | 590 | 168 | 336 | 538 | 230 | 429 | 669 |
+| controller power (uW) | 192 | 368 | 590 | 168 | 336 | 538 | 231 | 429 | 669 |
 | largest device voltage (V) | 1.374 | 1.543 | 1.892 | 1.714 | 1.795 | 1.922 | 1.158 | 1.483 | 1.822 |
 | input overshoot (mV) | 248 | 224 | 225 | 282 | 246 | 243 | 213 | 198 | 200 |
-| switch-off lead, window (ns) | 2.51 to 2.57 | 1.72 to 2.82 | 0.81 to 2.98 | -0.97 to -0.00 | 1.88 to 2.91 | 1.49 to 3.17 | 2.21 to 2.64 | 1.12 to 2.54 | 0.64 to 2.79 |
-| settle (us) | 2.67 | 4.78 | 4.88 | 4.63 | 4.71 | 4.88 | 4.31 | 4.81 | 4.94 |
+| switch-off lead, window (ns) | 2.51 to 2.57 | 1.72 to 2.82 | 0.81 to 2.98 | -0.97 to -0.00 | 1.88 to 2.91 | 1.49 to 3.17 | 2.20 to 2.64 | 1.12 to 2.54 | 0.64 to 2.79 |
+| settle (us) | 2.67 | 4.78 | 4.88 | 4.56 | 4.71 | 4.88 | 2.76 | 4.81 | 4.94 |
 | first opening (mV) | 33 | 78 | 89 | 61 | 81 | 92 | 58 | 70 | 84 |
 
 At tt and 1.0 V peak the run gives no figure: READY rises at about 1.4 us with VCTL near 0.67 V, below the
@@ -103,10 +104,10 @@ controller's minimum supply, and the output falls to 0.55 to 0.58 V while the co
 pattern that repeats about every 24 cycles, so the last 10 cycles (0.572 V) and the 10 before (0.575 V) differ
 by more than the steady-state check allows.
 
-The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.025% now)
+The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.002% now)
 but costs efficiency: the reader and pump add about 30 uW to each active diode's controller at 1.8 V, and the
 drawn reader's sample delay makes the loop settle with the switch-off 1 to 3 ns early from tt upwards, so PCE at
-ff_hot and 1.8 V falls from 75.5% to 73.0% (Design failures, sample delay on the early side). At ss_cold the loop
+ff_hot and 1.8 V falls from 75.5% to 72.85% (Design failures, sample delay on the early side). At ss_cold the loop
 is still climbing at the end of the run, held back by the comparator's Vc range and the pump's small UP step at
 low VCTL. The controller's minimum supply and the hand-over are in doc/low_supply.rst. The mismatch runs
 (doc/mismatch.rst, doc/mismatch_drawn.rst) and the corner crossings (doc/crossings_*.rst) were made on the fixed
@@ -203,28 +204,32 @@ means that everything that failed is listed in `signoff/pending`, which is the o
 not built yet; `make test` prints it.
 
 CI runs `make setup test` through .ci/run, which prints its own CPU time at the end. The last run, on a clean
-clone with an empty HOME, ran on 8 cores of a host about three times slower than the one of the run before: one
-rect run at tt and 1.5 V peak alone took 14.6 CPU-minutes there (872 s user, 2 s system, relative tolerance
-1e-3). Its vigrect spec check alone took 126 minutes, and the whole run 2 hours 44 minutes (9825 s), with 1047.6
-CPU-minutes of user time and 3.2 of system time, about 72 rect-run units; the planted faults took 32 minutes of
-it. CI therefore ran past its 120 minutes on a host this slow and far past the budget of 25 rect-run units
-(Design failures, CI past its time limit): the 41 model_offsets runs, the ten rect runs, the six model runs and
-the three restart runs are most of it. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF
-FAIL for signoff/vigrect.toml, whose only unlisted failure was loop_step_early at ff_hot (-0.0945 mV against -0.1
-mV, Design failures, loop step after the reference's mend); that row is now in signoff/pending, and no run has
-been made since with the list as committed. The figures above come from that run.
+clone with an empty HOME, on 8 cores of the host of the run before it (the slowest met so far), took 1 hour 49
+minutes (6521 s), with 674.9 CPU-minutes of user time and 2.6 of system time. One rect run at tt and 1.5 V peak
+alone took 13.5 CPU-minutes on the same host after it (808 s user, 2 s system), so the run came to about 50
+rect-run units. Its vigrect spec check took 87 minutes and the planted faults 18: signoff gives each fault an
+equal share of the cores, one each for five faults on 8 cores, so the comparator fault's 20 offset samples ran
+one after another. That fault now runs under signoff/active_diode.toml, whose whole sign-off with it took 7.6
+minutes on this host (its faults check 268 s); the vigrect sign-off with the four faults left, and with the
+model_offsets rows moved to the end of its rows, has not been run. CI thus fits its 120 minutes on a host this
+slow with 8 cores, with little to spare, and stays past the budget of 25 rect-run units; a host with 2 cores would
+take far longer (Design failures, CI past its time limit). The three rect runs at 1.2 V peak, which carry the
+restart bench's field gap (about 35 CPU-minutes each alone), the 40 model_offsets samples (about 3 each) and the
+seven other rect runs are most of it. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF
+OPEN for signoff/vigrect.toml, every failure on signoff/pending. The figures above come from that run.
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
-a deliberate test bug, and the run must see it fail the row named. In the run above:
+a deliberate test bug, and the run must see it fail the row named. In the run above (the comparator fault ran
+there against comparator_offset, and under signoff/active_diode.toml since, with the same figures):
 
 | fault | what it changes | caught by |
 |---|---|---|
-| comparator_input_width | comparator input device MB11 32 um wide, in schematic and layout script | comparator_offset: 46.7 to 59.8 mV over the 20 samples |
+| comparator_input_width (signoff/active_diode.toml) | comparator input device MB11 32 um wide, in schematic and layout script | comparator_offset_drawn: 46.7 to 59.8 mV over the 20 samples |
 | layout_input_finger (signoff/active_diode.toml) | the right half of MA11 drawn as one finger, in the layout script alone | LVS: W=16 in the schematic, 12 in the layout |
 | bias_startup_gate | the start-up's pull-down (MSI) gate on GND | bias_startup: 7.5 to 10 us, the current below 0.01 uA |
 | latch_arm_uncleared | the arming latch left uncleared by ON, in schematic and layout script | latch_pulses: 2 to 3 a half cycle |
-| switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 65.6% |
-| reader_inputs_swapped | the reader's input pair on swapped inputs, in schematic and layout script | loop_step_late: -2.6 to -5.8 mV |
+| switch_width | the switch 100 um wide instead of 1000, in schematic and layout script | model_pce_tt: model PCE 64.7% |
+| reader_inputs_swapped | the reader's input pair on swapped inputs, in schematic and layout script | loop_step_late: -2.7 to -6.1 mV |
 
 ## Layout of the project
 
