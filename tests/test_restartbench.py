@@ -154,3 +154,17 @@ def test_the_rect_figures_of_a_run_through_the_gap_are_those_of_its_start(tmp_pa
     waves = rectbench.start_waves(str(tmp_path))
     assert waves["time"][-1] == pytest.approx(restartbench.FIELD_OFF, rel=1e-3)
     assert waves["vout"][-1] > 0.9 * rect.v0
+
+
+def test_a_rect_run_that_fails_is_marked_over(tmp_path, monkeypatch):
+    """A bench waiting on the rect run stops waiting whichever way the run fails."""
+    def run(*arguments):
+        raise KeyError("no vector v(vout)")
+
+    monkeypatch.setattr(rectbench, "run", run)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VPK", "1.2")):
+        monkeypatch.setenv(name, value)
+    assert rectbench.main() == 1
+    done = sibling.wait(str(tmp_path), polls=1)
+    assert done["raw"] is False and "v(vout)" in done["error"]

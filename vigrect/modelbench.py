@@ -215,6 +215,7 @@ def rect_pce(folder):
     """PCE of the rect run at this point of this signoff run, or None where there is none."""
     other = sibling.rect_folder(folder)
     if other is None:
+        sys.stderr.write("model: no rect run of the same circuit at this point; simulating the rectifier here\n")
         return None
     done = sibling.wait(other)
     values = dict(done["figures"])

@@ -108,16 +108,16 @@ def start_waves(folder):
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vpk = float(os.environ["SIGNOFF_VPK"])
-    except (KeyError, ValueError) as error:
-        sys.stderr.write(f"rect: {error} is not set or not a number\n")
+    except KeyError:
+        sys.stderr.write("rect: SIGNOFF_DIR is not set\n")
         return 1
+    # Every way out marks the run as over, so that a bench waiting on it stops waiting.
     try:
-        run(folder, header, netlist, vpk)
-    except (OSError, RuntimeError, ValueError) as error:
-        sibling.mark(folder, False, error=str(error))
-        sys.stderr.write(f"rect: {error}\n")
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        run(folder, header, netlist, float(os.environ["SIGNOFF_VPK"]))
+    except Exception as error:
+        sibling.mark(folder, False, error=post.reason(error))
+        sys.stderr.write(f"rect: {post.reason(error)}\n")
         return 1
     printed, failures = post.collect("rect", folder)
     sibling.mark(folder, True, printed, "; ".join(failures))

@@ -97,6 +97,7 @@ def run(folder, header, netlist):
     """Figures from the rect run at this point where this signoff run has one, else from a run here."""
     other = sibling.rect_folder(folder)
     if other is None:
+        sys.stderr.write("restart: no rect run of the same circuit at this point; simulating the rectifier here\n")
         ngspice.run(folder, "run.sp", bench_text(folder, header, netlist), "rect.raw")
         return figures(folder)
     done = sibling.wait(other)

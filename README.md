@@ -214,7 +214,7 @@ minutes on this host (its faults check 268 s); the vigrect sign-off with the fou
 model_offsets rows moved to the end of its rows, has not been run. CI thus fits its 120 minutes on a host this
 slow with 8 cores, with little to spare, and stays past the budget of 25 rect-run units; a host with 2 cores would
 take far longer (Design failures, CI past its time limit). The three rect runs at 1.2 V peak, which carry the
-restart bench's field gap (about 35 CPU-minutes each alone), the 40 model_offsets samples (about 3 each) and the
+restart bench's field gap (about 30 CPU-minutes at tt and 34 at ss_cold alone), the 40 model_offsets samples (about 3 each) and the
 seven other rect runs are most of it. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF
 OPEN for signoff/vigrect.toml, every failure on signoff/pending. The figures above come from that run.
 
