@@ -28,10 +28,10 @@ sim: layout
 	$(SIGNOFF) sim signoff/vigrect.toml rect --corner tt --at vpk=1.5 --out build/sim
 
 # the datasheet's pictures and electrical table in doc/: the layout from the built GDS, the rest from
-# the runs of the last `make test` (build/signoff) and of `make sweep`
+# the runs of the last `make test` (build/signoff)
 plots: layout
 	$(PYTHON) tools/layoutplot.py build/gds/active_diode.gds --cell active_diode --out doc/layout.png
-	$(PYTHON) tools/plots.py --runs build/signoff/vigrect --sweep build/sweep --out doc
+	$(PYTHON) tools/plots.py --runs build/signoff/vigrect --out doc
 	$(PYTHON) tools/electrical.py --runs build/signoff/vigrect --report build/signoff/active_diode/report.json \
 		--out doc/electrical.rst
 
@@ -84,11 +84,11 @@ crossings:
 		--intro "The bias_start bench on the schematic at the corner crossings (make crossings)."
 
 # outside CI: the model over amplitude, load and carrier at the three corners, with its
-# parameters from block runs on the drawn block (CSV in build/sweep)
+# parameters from block runs on the drawn block (CSV and the curves in build/sweep)
 sweep: layout
 	rm -rf build/sweep build/sweep_runs
 	-$(SIGNOFF) sim signoff/extra/sweep.toml sweep --out build/sweep_runs
-	@ls build/sweep/*.csv
+	$(PYTHON) tools/plots.py --sweep build/sweep --out build/sweep
 
 test: tables layout
 	$(PYTHON) -m pytest -q tests

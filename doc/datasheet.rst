@@ -6,7 +6,10 @@ voltage of the tag's tuned secondary coil into the tag's DC supply from 1.2 to 1
 0 to 70 C, and runs its own controller from that output. A cross-coupled NMOS pair grounds the low input, and
 a PMOS active diode connects the high input to the output while the input is above it. Each active diode's
 comparator sets an SR latch that holds the switch on through conduction, and a compensating offset raised a
-blanking time after set resets the latch early enough that the switch is off before the current reverses.
+blanking time after set resets the latch early enough that the switch is off before the current reverses. The
+offset adapts: a clocked reader takes the sign of the input against the output a fixed delay after each
+switch-off, and a charge pump moves the voltage that sets the offset up after a late opening and down after an
+early one.
 
 Every figure here says where it comes from: *extracted* is the transistor netlist with the active diode drawn
 and extracted (capacitance only) and the other blocks as schematics, *schematic* is a block that stays
@@ -46,13 +49,13 @@ Operating conditions
    * - condition
      - value
    * - carrier
-     - 13.56 MHz (the model also covers 6.78 to 13.56 MHz with the coil retuned)
+     - 13.56 MHz
    * - input
      - 1.2 to 1.8 V differential peak at the rectifier's terminals; 1.0 V is a stretch goal
    * - coil
      - 1.5 uH with Q 20 at the carrier, tuned by 91.8 pF across ACP and ACN
    * - load
-     - 1 kOhm in parallel with 470 pF (the model covers 500 Ohm to 2 kOhm)
+     - 1 kOhm in parallel with 470 pF
    * - temperature
      - 0 to 70 C; the corners are tt at 27 C, ss_cold (slow, 0 C, resistors and capacitors high) and ff_hot
        (fast, 70 C, low)
@@ -65,10 +68,14 @@ the measured peak moves with the corner. The output starts from zero in every re
 Electrical characteristics
 --------------------------
 
-Minimum, typical (tt) and maximum over tt, ss_cold and ff_hot. The rows of the specification that are missed
-are listed, with their figures, in signoff/pending; the open ones are reverse charge and VCE at ss_cold and
-1.2 V peak, the blanking and reset timing of the latch at some corners, and the model's reverse charge at
-ss_cold.
+Minimum, typical (tt) and maximum over tt, ss_cold and ff_hot. signoff/pending lists, with their figures, the
+rows that this design misses or that are not built. Of the specification's rows: VCE at 1.2 V peak, from zero
+output and after a field gap (ss_cold), PCE at 1.8 V peak (ff_hot), and the EMF setting for 1.0 V peak, which
+gives no steady output. Of the project's rows and the plan's budgets: the latch's blanking time and reset delay,
+the switch-off lead window, the loop's settling time and its drift without pulses, VCE from a charged output at
+ss_cold, the hand-over above the controller's minimum supply, operation from VCTL 0.8 V, the 77% PCE margin at
+1.8 V peak, and the budgets of switch-on overshoot, compensating-offset range, offset sigma, reader, loop power,
+switch and CI time, the reader's early coarse step after a clear, and the sign-off tool's netlist label.
 
 .. include:: electrical.rst
 
@@ -85,16 +92,9 @@ specification's 75% PCE at 1.8 V and 80% VCE at 1.2 V.
 
 .. image:: efficiency.png
 
-PCE against load and against carrier frequency, from the model (``make sweep``, parameters from block runs on
-the extraction at each corner). Each point's EMF is set so that the loaded peak is 1.5 V, following the
-operating branch out from 1 kOhm and 13.56 MHz; at lower carriers the coil is retuned with the same Q and C2.
-PCE falls with lighter loads because the controller's power is a larger share of the load's. Held at the EMF of
-the 1 kOhm fixture instead, 2 kOhm would lift the output to 2.2 V, past the devices' rating: the IP has no
-limiter, so a tag with a light load needs one. build/sweep/CORNER.csv also holds the model over the input peak
-from 1.0 to 1.8 V; its points below 1.2 V use the controller's parameters of VCTL 0.9 V, and the transistors do
-not run at 1.0 V, so they are not characteristics.
-
-.. image:: sweeps.png
+The model's sweep over load and carrier (``make sweep``) has not been run on this design, so its curves are not
+shown. The IP has no limiter: a lighter load than 1 kOhm at the same EMF lifts the output, so a tag with a light
+load needs one to keep its devices within their rating.
 
 Start-up with the EMF stepped on at tt and 1.2 V peak (extracted). While the reference is starting, each
 switch gate follows the opposite input and the two switches form a cross-coupled PMOS bridge. Once READY rises
@@ -119,9 +119,11 @@ The drawn active diode (``make plots``): comparator, compensation block and the 
 Known limits
 ------------
 
-At ss_cold and 1.2 V peak the switch turns off about 3 ns after its current's zero, because at VCTL 1.0 V the
-comparator and latch are slow and the compensating offset does not grow to match. Reverse charge there is above
-the 2% limit and VCE just below 80%. The same cause gives the rectifier a second, stalled state at that corner:
-started with the output charged and the tank empty, it settles near 0.67 V, and with mismatch 5 of 20 samples
-settle there even from zero output (extracted, ``make mismatch_drawn``; doc/failures.rst). At 1.0 V peak
-and tt the controller does not take over from the start-up bridge. doc/failures.rst records the attempts.
+At ss_cold and 1.2 V peak VCE is just under 80%, both from zero output and after a field gap: the adaptive loop
+is still climbing at the end of the run, held back by the compensating offset's short range and the pump's small
+up step at VCTL 1.0 V. At ff_hot and 1.8 V peak PCE is under 75%: the reader and pump add to the controller's
+power, and the drawn reader's sample delay sets the loop with the switch-off 1 to 3 ns early. At ss_cold the
+rectifier has a second, stalled state: started at 1.2 V peak from an output charged to 0.99 V with the tank
+empty, it settles near 0.8 V with VCE near 62% (stall bench), because the controller's minimum supply there lies
+above the start-up bridge's plateau and the hand-over above that minimum is not built. At 1.0 V peak and tt the
+controller does not take over from the start-up bridge and the output wanders near 0.57 V.

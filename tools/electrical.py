@@ -109,13 +109,14 @@ def sample_rows(runs):
     rows = []
     for label, bench, figure, corner, peak, form in (
             ("comparator offset, 20 samples at tt (mV)", "offset", "offset_mv", "tt", None, "{:.1f}"),
-            ("compensating offset Vc, 20 samples at tt (mV)", "offset", "vc_mv", "tt", None, "{:.0f}"),
+            ("compensating offset Vc with VADJ at IB, 20 samples at tt (mV)", "offset", "vc_mv", "tt", None,
+             "{:.0f}"),
             ("model PCE with the offsets, 20 samples, tt, 1.5 V (%)", "model_offsets", "pce_pct", "tt", "1.5",
              "{:.1f}"),
             ("model reverse charge with the offsets, tt, 1.5 V (%)", "model_offsets", "reverse_pct", "tt", "1.5",
              "{:.2f}"),
             ("model reverse charge with the offsets, ss_cold, 1.2 V (%)", "model_offsets", "reverse_pct", "ss_cold",
-             "1.2", "{:.1f}")):
+             "1.2", "{:.2f}")):
         found = samples(runs, bench, figure, corner, peak)
         if not found:
             rows.append([label, "no figure", "", "", "model" if "model" in bench else "extracted"])

@@ -1,4 +1,5 @@
-"""The datasheet's curves, drawn from the runs of `signoff run` and `make sweep` (make plots)."""
+"""The datasheet's curves from the runs of `signoff run` (make plots), and the model's sweep curves
+from the CSV files of `make sweep` into build/sweep."""
 
 import argparse
 import csv
@@ -162,15 +163,19 @@ def offsets(runs, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default="build/signoff/vigrect", help="folder of a signoff run of vigrect.toml")
-    parser.add_argument("--sweep", default="build/sweep", help="folder of the sweep's CSV files")
+    parser.add_argument("--runs", help="folder of a signoff run of vigrect.toml: efficiency, start-up, cycle, offset")
+    parser.add_argument("--sweep", help="folder of the sweep's CSV files: the load and carrier curves")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
-    efficiency(args.runs, args.out)
-    startup(args.runs, args.out)
-    cycle(args.runs, args.out)
-    offsets(args.runs, args.out)
-    sweeps(args.sweep, args.out)
+    if not args.runs and not args.sweep:
+        parser.error("give --runs, --sweep or both")
+    if args.runs:
+        efficiency(args.runs, args.out)
+        startup(args.runs, args.out)
+        cycle(args.runs, args.out)
+        offsets(args.runs, args.out)
+    if args.sweep:
+        sweeps(args.sweep, args.out)
 
 
 if __name__ == "__main__":

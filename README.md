@@ -152,9 +152,9 @@ Every transient runs at a relative tolerance of 1e-3, ngspice's default where a 
 model's own transistor runs), the model's block runs and the loop and hold benches (Design failures, CI past its
 time limit). The jitter figure is an estimate: ngspice has no periodic noise analysis, so it is the comparator's integrated
 input noise from `.noise` divided by the input slope at switch-off. `make sweep` runs the model over amplitude,
-and over load and carrier (coil retuned) at a 1.5 V loaded peak, at the three corners into build/sweep/*.csv, and `make plots` draws the
-datasheet's curves and writes its electrical table from the last `make test` and `make sweep`
-(doc/datasheet.rst).
+and over load and carrier (coil retuned) at a 1.5 V loaded peak, at the three corners, into build/sweep (CSV files and
+their curves); it has not been run on the design with the adaptive loop. `make plots` draws the datasheet's curves and
+writes its electrical table from the last `make test` (doc/datasheet.rst).
 
 ## Layout
 
