@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables emf sim layout plots delays mismatch mismatch_drawn crossings sweep test signoff pending clean
+.PHONY: all setup tables emf sim layout plots delays mismatch mismatch_drawn crossings sweep ramp test signoff pending clean
 
 all: tables
 
@@ -89,6 +89,16 @@ sweep: layout
 	rm -rf build/sweep build/sweep_runs
 	-$(SIGNOFF) sim signoff/extra/sweep.toml sweep --out build/sweep_runs
 	$(PYTHON) tools/plots.py --sweep build/sweep --out build/sweep
+
+# outside CI: the rect deck with the field growing over 8 and 16 us, at the three corners, on the
+# extracted active diode (signoff/extra/ramp.toml). signoff sim exits non-zero when a row is missed.
+ramp: layout
+	rm -rf build/ramp
+	-$(SIGNOFF) sim signoff/extra/ramp.toml ramp --out build/ramp
+	$(PYTHON) tools/runtable.py build/ramp --bench ramp \
+		--figures reverse_pct,pulses_per_half_cycle,vce_pct,pce_pct,vout_v,ready_us,ready_vctl_v,ready_field_pct \
+		--out doc/ramp.rst --title "Growing field" \
+		--intro "The rect bench with the EMF of the 1.2 V setting multiplied by min(t / T, 1) for T of 8 and 16 us, from zero output, read over the last 10 cycles 10.5 us after the field is complete, with the active diode drawn and extracted (capacitance only) in both positions (make ramp)."
 
 test: tables layout
 	$(PYTHON) -m pytest -q tests

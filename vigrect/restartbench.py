@@ -21,50 +21,55 @@ EDGE = 50e-9
 AFTER = 10.5e-6
 RETURN = FIELD_OFF + GAP
 STOP = RETURN + AFTER
+# (time, level) corners of the EMF's envelope
+ENVELOPE = [(0, 1), (FIELD_OFF, 1), (FIELD_OFF + EDGE, 0), (RETURN, 0), (RETURN + EDGE, 1)]
 
 TITLE = "EMF taken away and stepped on again"
 SOURCE = os.path.join(ROOT, "benches", "source.spice")
 EMF_LINE = re.compile(r"^VEMF\s+(\S+)\s+(\S+)\s+sin\(0 \{emf\} \{fcarrier\} 0 0 0\)\s*$", re.M | re.I)
 
 
-def gated_source():
-    """The coil fixture with its EMF multiplied by an envelope that is off during the gap."""
+def enveloped_source(corners):
+    """The coil fixture with its EMF multiplied by a piecewise-linear envelope of (time, level) corners."""
     text = open(SOURCE).read()
     match = EMF_LINE.search(text)
     if not match:
         raise NetlistError(f"{SOURCE} has no plain sine EMF line to gate")
     plus, minus = match.groups()
-    corners = [(0, 1), (FIELD_OFF, 1), (FIELD_OFF + EDGE, 0), (RETURN, 0), (RETURN + EDGE, 1)]
     envelope = " ".join(f"{time:.4g} {level}" for time, level in corners)
     gated = (f"VENV ENVELOPE 0 pwl({envelope})\n"
              f"BEMF {plus} {minus} v={{emf}}*sin(2*pi*{{fcarrier}}*time)*v(envelope)")
     return text[:match.start()] + gated + text[match.end():]
 
 
-def bench_text(folder, header, netlist, terminals=False):
-    """The rect deck with the gated source; the rect bench saves every device terminal too."""
+def gated_source():
+    """The coil fixture with its EMF off during the gap."""
+    return enveloped_source(ENVELOPE)
+
+
+def enveloped_deck(folder, header, netlist, corners, stop, title, terminals=False):
+    """The rect deck with an enveloped source, run to stop; the rect bench saves every device terminal too."""
     text = deck(header, netlist)
     if TRAN not in text:
         raise NetlistError(f"the rect deck has no '{TRAN}' line")
     include = f".include {SOURCE}"
     if include not in text:
         raise NetlistError(f"the rect deck does not include {SOURCE}")
-    text = text.replace(include, gated_source(), 1)
-    text = text.replace("EMF stepped on from zero output", TITLE, 1)
-    text = text.replace(TRAN, f"tran 0.1n {STOP * 1e6:.4g}u ")
+    text = text.replace(include, enveloped_source(corners), 1)
+    text = text.replace("EMF stepped on from zero output", title, 1)
+    text = text.replace(TRAN, f"tran 0.1n {stop * 1e6:.4g}u ")
     return text.replace("{saves}", save_lines(text, folder, terminals=terminals))
 
 
-def figures(folder):
-    """Start-up from the return against the plain start's output, and the last window's figures."""
-    waves = read_raw(os.path.join(folder, "rect.raw"))
+def bench_text(folder, header, netlist, terminals=False):
+    """The rect deck with the gated source."""
+    return enveloped_deck(folder, header, netlist, ENVELOPE, STOP, TITLE, terminals)
+
+
+def last_window(folder, waves):
+    """The last 10 cycles' figures, read whether the output is steady there or not."""
     t = waves["time"]
     acp, acn, vout = (waves[name] for name in ("acp", "acn", "vout"))
-
-    # the plain start's output before the field goes
-    plain = measure.mean(t, vout, FIELD_OFF - 10 * measure.PERIOD, FIELD_OFF)
-
-    # the last window, read whether steady or not
     start, stop = measure.window(t)
     final = measure.mean(t, vout, start, stop)
     try:
@@ -81,16 +86,25 @@ def figures(folder):
     current_b = channel_current(waves, devices, "xadb", acn, vout)
     forward_a, reverse_a = measure.charge(t, current_a, start, stop)
     forward_b, reverse_b = measure.charge(t, current_b, start, stop)
+    return {
+        "vce_pct": measure.vce_pct(final, vpk),
+        "pce_pct": measure.pce_pct(load_power, input_power),
+        "reverse_pct": measure.reverse_pct(forward_a + forward_b, reverse_a + reverse_b),
+        "vout_v": final,
+        "steady": steady,
+    }
 
-    return [
-        ("t90_us", measure.restart_us(t, vout, plain, RETURN)),
-        ("vce_pct", measure.vce_pct(final, vpk)),
-        ("pce_pct", measure.pce_pct(load_power, input_power)),
-        ("reverse_pct", measure.reverse_pct(forward_a + forward_b, reverse_a + reverse_b)),
-        ("vout_v", final),
-        ("plain_vout_v", plain),
-        ("steady", steady),
-    ]
+
+def figures(folder):
+    """Start-up from the return against the plain start's output, and the last window's figures."""
+    waves = read_raw(os.path.join(folder, "rect.raw"))
+    t, vout = waves["time"], waves["vout"]
+    # the plain start's output before the field goes
+    plain = measure.mean(t, vout, FIELD_OFF - 10 * measure.PERIOD, FIELD_OFF)
+    last = last_window(folder, waves)
+    return [("t90_us", measure.restart_us(t, vout, plain, RETURN))] + [
+        (name, last[name]) for name in ("vce_pct", "pce_pct", "reverse_pct", "vout_v")] + [
+        ("plain_vout_v", plain), ("steady", last["steady"])]
 
 
 def run(folder, header, netlist):
