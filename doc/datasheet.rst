@@ -75,14 +75,16 @@ gives no steady output. Of the project's rows and the plan's budgets: the latch'
 the switch-off lead window, the loop's settling time and its drift without pulses, VCE from a charged output at
 ss_cold, the hand-over above the controller's minimum supply, operation from VCTL 0.8 V, the 77% PCE margin at
 1.8 V peak, and the budgets of switch-on overshoot, compensating-offset range, offset sigma, reader, loop power,
-switch and CI time, the reader's early coarse step after a clear, and the sign-off tool's netlist label.
+switch and CI time, the reader's early coarse step after a clear, and the sign-off tool's netlist label. Outside
+CI, on a field that grows over 8 or 16 us (``make ramp``): reverse charge, one pulse per half cycle and VCE at
+ss_cold and ff_hot.
 
 .. include:: electrical.rst
 
 The model's jitter figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so it is the comparator's integrated input noise from ``.noise`` at its switch-off trip point
-divided by the model's input slope there. It is two to three orders of magnitude below the switch-off timing
-error that sets the reverse charge.
+divided by the model's input slope there. It is two to three orders of magnitude below the spread of the
+switch-off lead.
 
 Curves
 ------
@@ -125,5 +127,11 @@ up step at VCTL 1.0 V. At ff_hot and 1.8 V peak PCE is under 75%: the reader and
 power, and the drawn reader's sample delay sets the loop with the switch-off 1 to 3 ns early. At ss_cold the
 rectifier has a second, stalled state: started at 1.2 V peak from an output charged to 0.99 V with the tank
 empty, it settles near 0.8 V with VCE near 62% (stall bench), because the controller's minimum supply there lies
-above the start-up bridge's plateau and the hand-over above that minimum is not built. At 1.0 V peak and tt the
-controller does not take over from the start-up bridge and the output wanders near 0.57 V.
+above the start-up bridge's plateau and the hand-over above that minimum is not built. For the same reason a
+field that rises over 8 us or more leaves the rectifier stalled after the field is complete, with reverse charge
+far above 2%, at ss_cold and at ff_hot: READY rises while the field is still short of its value, below the
+controller's minimum supply. In ``make ramp`` (extracted, doc/ramp.rst) the output at ss_cold stays near 0.7 V for
+about 7.5 us after an 8 us rise and is still at 0.72 V, with 39.8% reverse charge, 10.5 us after a 16 us rise; at
+ff_hot it settles at 0.48 V with 55.3% reverse charge after either rise. At tt both rises reach the stepped start's
+figures. At 1.0 V peak and tt the controller does not take over from the start-up bridge and the output wanders
+near 0.57 V.

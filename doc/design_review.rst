@@ -232,3 +232,8 @@ work, by reading only. The findings and their fixes are below.
      - Start-up held by a replica current ratio; READY waits.
      - restart at 1.2 V: back to 90% in 1.56 to 2.23 us, reverse charge at most 0.30%, VCE 79.86% at ss_cold
        (listed). bias_start gap case: READY rises with at least 5.20 uA (schematic).
+   * - 22
+     - Field growing over 8 or 16 us: READY rises below the controller's minimum supply; output stalls.
+     - serious
+     - None built; a hand-back watchdog was withdrawn.
+     - make ramp: stalled at ss_cold (39.8% reverse charge) and ff_hot (55.3%), listed.

@@ -526,3 +526,38 @@ stepped VCTL from 1.0 to 1.6 V in 2 ns, which through the start-up capacitor hel
 with VADJ back at IB. At ff_hot the slope at 1.0 V then reads 0.444 V/V (Vc 49.65, 56.05 and 49.12 mV) and the fine
 Vc steps +3.69 and -3.60 mV (``signoff sim``, extracted pair), and the model's loop parameters, which come from the
 same decks, changed with them.
+
+Stall on a growing field
+------------------------
+
+Every rect run steps the EMF on, the restart bench steps it back and the stall bench starts from a charged
+output, so no bench let the field grow. With the EMF of the 1.2 V setting ramped from zero over 8 or 16 us
+(``make ramp``, doc/ramp.rst, extracted active diode), the reference completes its start while the field is still
+short of its value, and READY rises below the controller's minimum supply (Controller at low supply). At ss_cold
+it rises at 6.92 us with VCTL at 0.720 V and the field at 87% on the 8 us ramp, and at 12.38 us with 0.690 V and
+77% on the 16 us one, against a minimum of 0.825 V. The controller then cannot finish its pulses, and the output
+holds near 0.7 V with the switches conducting backwards. After the 8 us ramp this lasted about 7.5 us past the
+field's end, and the last 10 cycles of the run read 0.993 V, not steady, with 0.66% reverse charge and 79.52% VCE;
+after the 16 us ramp the output was still stalled 10.5 us past the field's end: 0.724 V, 52.95% VCE, 37.2% PCE,
+39.8% reverse charge and two pulses in a half cycle. At ff_hot READY rises at 0.571 and 0.496 V (68% and 59% of
+the field), against a minimum of 0.625 V, and after both ramps the output settles, steady, at 0.478 V with 45.6%
+VCE, 18.3% PCE and 55.3% reverse charge. At tt READY rises at 0.631 and 0.621 V and the rectifier reaches the
+stepped start's figures (81.35% VCE, no reverse charge). It is the state the stall bench reaches from a charged
+output at ss_cold.
+
+Attempt 1, not kept: a hand-back watchdog inside the reference. A low-Vt pfet and nfet diode stack (4/1 um each,
+through a 200 nA limit from VP), mirrored 1.5 times onto a node with 50 nA from VP and 0.1 pF, set a VCTL level
+that follows the controller's minimum over corners (between 0.85 and 0.9 V at ss_cold, 0.6 and 0.7 V at tt, below
+0.6 V at ff_hot, the reference alone with VCTL held), and while VCTL stayed below it with READY high, that node
+charged for about 2 us until a six-transistor Schmitt trigger took READY low for 0.5 to 1 us, discharging it with
+200 nA from VN, so that the switches ran as the bridge and the pump preset VADJ before READY returned. On the
+whole rectifier at ss_cold and 1.2 V peak (plain ngspice runs of the benches' decks, extracted active diode) it
+ended the stall from a charged output (0.995 to 0.997 V afterwards, VCE 79.6 to 79.8%) and brought the 8 us ramp
+to 0.997 V, steady, with no reverse charge, and it did not trip on the stepped start; it was not run at ff_hot,
+where its level lay below 0.6 V and the stall sits at 0.48 V. It was withdrawn before landing: the offset bench
+instantiates the reference ahead of the active diode, so its 21 new devices moved the fixed-seed mismatch draws of
+the comparator, and the 20 new samples read -3.8 to +16.7 mV (``signoff run signoff/active_diode.toml`` on a clean
+clone), missing comparator_offset_drawn, which had been met. The comparator's offset sigma (3.78 mV over the draws
+that pass, against a 3 mV budget) leaves the 15 mV row to the luck of the draw. A watchdog in a block of its own,
+beside the reference and after the active diodes in the rectifier, where no sampled bench holds it, is not built
+yet, and the ramp rows stay listed in signoff/pending.

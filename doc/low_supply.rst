@@ -80,4 +80,9 @@ reference's current is established, not at the controller's minimum: at 0.65 to 
 ``signoff run signoff/vigrect.toml`` (its last rise, extracted active diode, every corner and peak) and at 0.41 to
 0.60 V on the 100 us ramp of bias_start (schematic). The hand-over with hysteresis above the controller's minimum is
 not built; a VCTL detector tried for it moved about three times as far over corners as the plateau
-(Design failures, controller too slow below the bridge plateau). It stays listed in signoff/pending.
+(Design failures, controller too slow below the bridge plateau). It stays listed in signoff/pending. On a field
+that grows over microseconds the reference completes its start before the field does, and READY then rises below
+the controller's minimum: at 0.69 to 0.72 V of VCTL with the field at 77 to 87% of its value at ss_cold, and at
+0.50 to 0.57 V with 59 to 68% at ff_hot. The rectifier then stalls, near 0.7 V at ss_cold and at 0.48 V at
+ff_hot, and stays there after the field is complete (``make ramp``, doc/ramp.rst; Design failures, stall on a
+growing field).

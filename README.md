@@ -104,6 +104,13 @@ controller's minimum supply, and the output falls to 0.55 to 0.58 V while the co
 pattern that repeats about every 24 cycles, so the last 10 cycles (0.572 V) and the 10 before (0.575 V) differ
 by more than the steady-state check allows.
 
+On a field that grows from zero over 8 or 16 us to the 1.2 V setting (`make ramp`, outside CI, doc/ramp.rst,
+extracted active diode) READY rises before the field is complete and below the controller's minimum supply, and
+the rectifier stalls: at ff_hot it settles at 0.478 V with 55.3% reverse charge after either ramp, and at ss_cold it
+is still at 0.724 V with 39.8% reverse charge 10.5 us after the 16 us ramp, while after the 8 us ramp it recovers
+about 7.5 us after the field is complete. At tt both ramps reach the stepped start's figures. The rows are listed
+in signoff/pending (Design failures, stall on a growing field).
+
 The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.002% now)
 but costs efficiency: the reader and pump add about 30 uW to each active diode's controller at 1.8 V, and the
 drawn reader's sample delay makes the loop settle with the switch-off 1 to 3 ns early from tt upwards, so PCE at
@@ -185,7 +192,8 @@ make setup test     # tables, layout, pytest, signoff run on each configuration 
 
 `make layout` writes build/gds/active_diode.gds. Outside CI, `make mismatch` runs the whole rectifier with 20
 mismatch samples at tt and ss_cold on the schematic and `make mismatch_drawn` the same on the extracted active
-diode, `make sweep` runs the model over amplitude, load and carrier, `make crossings` runs the benches at the corner crossings, and `make delays`
+diode, `make sweep` runs the model over amplitude, load and carrier, `make crossings` runs the benches at the corner crossings, `make ramp`
+runs the rectifier on a field that grows over 8 and 16 us at the three corners into doc/ramp.rst, and `make delays`
 writes the delay budget of the switching path into doc/timing.rst.
 
 `make tables` sweeps the gm/ID, switch and inverter-delay tables from the kit into `build/tables/`, which the
@@ -204,23 +212,20 @@ means that everything that failed is listed in `signoff/pending`, which is the o
 not built yet; `make test` prints it.
 
 CI runs `make setup test` through .ci/run, which prints its own CPU time at the end. The last run, on a clean
-clone with an empty HOME, on 8 cores of the host of the run before it (the slowest met so far), took 1 hour 49
-minutes (6521 s), with 674.9 CPU-minutes of user time and 2.6 of system time. One rect run at tt and 1.5 V peak
-alone took 13.5 CPU-minutes on the same host after it (808 s user, 2 s system), so the run came to about 50
-rect-run units. Its vigrect spec check took 87 minutes and the planted faults 18: signoff gives each fault an
-equal share of the cores, one each for five faults on 8 cores, so the comparator fault's 20 offset samples ran
-one after another. That fault now runs under signoff/active_diode.toml, whose whole sign-off with it took 7.6
-minutes on this host (its faults check 268 s); the vigrect sign-off with the four faults left, and with the
-model_offsets rows moved to the end of its rows, has not been run. CI thus fits its 120 minutes on a host this
-slow with 8 cores, with little to spare, and stays past the budget of 25 rect-run units; a host with 2 cores would
-take far longer (Design failures, CI past its time limit). The three rect runs at 1.2 V peak, which carry the
-restart bench's field gap (about 30 CPU-minutes at tt and 34 at ss_cold alone), the 40 model_offsets samples (about 3 each) and the
-seven other rect runs are most of it. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF
-OPEN for signoff/vigrect.toml, every failure on signoff/pending. The figures above come from that run.
+clone with an empty HOME and 8 cores, took 1 hour 47 minutes (6392 s), with 499.0 CPU-minutes of user time and 2.2
+of system time; for its first 95 minutes it shared the cores with `make ramp` (six ngspice runs, about 300
+CPU-minutes). One rect run at tt and 1.5 V peak took 6.9 CPU-minutes on the same host at the end of that run (414 s
+wall), so the run came to about 72 rect-run units as measured; the run before it, alone on a slower host, took
+674.9 CPU-minutes against a rect run of 13.5, about 50 units. CI thus fits its 120 minutes on 8 cores with little
+to spare, and stays past the budget of 25 rect-run units; a host with 2 cores would take far longer (Design
+failures, CI past its time limit). The three rect runs at 1.2 V peak, which carry the restart bench's field gap,
+the 40 model_offsets samples and the seven other rect runs are most of it. In the last run the vigrect spec check
+took 91 minutes and its four planted faults 265 s, and the spec and faults checks of signoff/active_diode.toml 260
+and 342 s. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN for signoff/vigrect.toml,
+every failure on signoff/pending. The figures above come from that run.
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
-a deliberate test bug, and the run must see it fail the row named. In the run above (the comparator fault ran
-there against comparator_offset, and under signoff/active_diode.toml since, with the same figures):
+a deliberate test bug, and the run must see it fail the row named. In the last run:
 
 | fault | what it changes | caught by |
 |---|---|---|
@@ -241,5 +246,5 @@ there against comparator_offset, and under signoff/active_diode.toml since, with
 | vigrect/ | measurement code, the command benches, the model and its block runs |
 | tools/ | table sweep, EMF search, run tables, delay budget, datasheet plots and electrical table |
 | tests/ | pytest tests of the measurement code; inputs written here in tests/cases/ |
-| signoff/ | sign-off configurations (the rectifier, the drawn active diode), locked limits, the pending list, and the corner crossings in extra/ |
+| signoff/ | sign-off configurations (the rectifier, the drawn active diode), locked limits, the pending list, and in extra/ the configurations run outside CI (corner crossings, model sweep, growing field) |
 | doc/ | design review, design failures, plots |
