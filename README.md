@@ -212,17 +212,16 @@ means that everything that failed is listed in `signoff/pending`, which is the o
 not built yet; `make test` prints it.
 
 CI runs `make setup test` through .ci/run, which prints its own CPU time at the end. The last run, on a clean
-clone with an empty HOME and 8 cores, took 1 hour 47 minutes (6392 s), with 499.0 CPU-minutes of user time and 2.2
-of system time; for its first 95 minutes it shared the cores with `make ramp` (six ngspice runs, about 300
-CPU-minutes). One rect run at tt and 1.5 V peak took 6.9 CPU-minutes on the same host at the end of that run (414 s
-wall), so the run came to about 72 rect-run units as measured; the run before it, alone on a slower host, took
-674.9 CPU-minutes against a rect run of 13.5, about 50 units. CI thus fits its 120 minutes on 8 cores with little
-to spare, and stays past the budget of 25 rect-run units; a host with 2 cores would take far longer (Design
-failures, CI past its time limit). The three rect runs at 1.2 V peak, which carry the restart bench's field gap,
-the 40 model_offsets samples and the seven other rect runs are most of it. In the last run the vigrect spec check
-took 91 minutes and its four planted faults 265 s, and the spec and faults checks of signoff/active_diode.toml 260
-and 342 s. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN for signoff/vigrect.toml,
-every failure on signoff/pending. The figures above come from that run.
+clone with an empty HOME, alone on 8 cores, took 58 minutes (3474 s), with 377.4 CPU-minutes of user time and 1.8 of
+system time. One rect run at tt and 1.5 V peak alone took 6.8 CPU-minutes on the same host after it (405 s user,
+2 s system, 406 s wall), so the run came to about 56 rect-run units. CI thus fits its 120 minutes on this host with
+8 cores, and stays past the budget of 25 rect-run units; a host with 2 cores, or one three times slower, would run
+past 120 minutes (Design failures, CI past its time limit). The three rect runs at 1.2 V peak, which carry the
+restart bench's field gap, the 40 model_offsets samples and the seven other rect runs are most of it. In that run
+the vigrect spec check took 48 minutes and its four planted faults 304 s, and the faults check of
+signoff/active_diode.toml 159 s. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN
+for signoff/vigrect.toml, every failure on signoff/pending; the run before it, on the same design, printed the same
+figures, and the figures above come from it.
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
 a deliberate test bug, and the run must see it fail the row named. In the last run:
