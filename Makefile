@@ -91,7 +91,8 @@ sweep: layout
 	$(PYTHON) tools/plots.py --sweep build/sweep --out build/sweep
 
 # outside CI: the rect deck with the field growing over 8 and 16 us, at the three corners, on the
-# extracted active diode (signoff/extra/ramp.toml). signoff sim exits non-zero when a row is missed.
+# extracted active diode (signoff/extra/ramp.toml; about 300 CPU-minutes). signoff sim exits non-zero
+# when a row is missed, which is recorded, not a stop.
 ramp: layout
 	rm -rf build/ramp
 	-$(SIGNOFF) sim signoff/extra/ramp.toml ramp --out build/ramp

@@ -546,18 +546,19 @@ stepped start's figures (81.35% VCE, no reverse charge). It is the state the sta
 output at ss_cold.
 
 Attempt 1, not kept: a hand-back watchdog inside the reference. A low-Vt pfet and nfet diode stack (4/1 um each,
-through a 200 nA limit from VP), mirrored 1.5 times onto a node with 50 nA from VP and 0.1 pF, set a VCTL level
-that follows the controller's minimum over corners (between 0.85 and 0.9 V at ss_cold, 0.6 and 0.7 V at tt, below
-0.6 V at ff_hot, the reference alone with VCTL held), and while VCTL stayed below it with READY high, that node
-charged for about 2 us until a six-transistor Schmitt trigger took READY low for 0.5 to 1 us, discharging it with
-200 nA from VN, so that the switches ran as the bridge and the pump preset VADJ before READY returned. On the
-whole rectifier at ss_cold and 1.2 V peak (plain ngspice runs of the benches' decks, extracted active diode) it
-ended the stall from a charged output (0.995 to 0.997 V afterwards, VCE 79.6 to 79.8%) and brought the 8 us ramp
-to 0.997 V, steady, with no reverse charge, and it did not trip on the stepped start; it was not run at ff_hot,
-where its level lay below 0.6 V and the stall sits at 0.48 V. It was withdrawn before landing: the offset bench
-instantiates the reference ahead of the active diode, so its 21 new devices moved the fixed-seed mismatch draws of
-the comparator, and the 20 new samples read -3.8 to +16.7 mV (``signoff run signoff/active_diode.toml`` on a clean
-clone), missing comparator_offset_drawn, which had been met. The comparator's offset sigma (3.78 mV over the draws
-that pass, against a 3 mV budget) leaves the 15 mV row to the luck of the draw. A watchdog in a block of its own,
-beside the reference and after the active diodes in the rectifier, where no sampled bench holds it, is not built
-yet, and the ramp rows stay listed in signoff/pending.
+through a 200 nA limit from VP), mirrored 1.5 times onto a node with 50 nA from VP and 0.1 pF (0.2 pF in the first
+cut), set a VCTL level that follows the controller's minimum over corners (between 0.85 and 0.9 V at ss_cold, 0.6
+and 0.7 V at tt, below 0.6 V at ff_hot; the schematic reference alone with VCTL held for 12 us, run once outside
+make), and while VCTL stayed below it with READY high, that node charged for about 2 us until a six-transistor
+Schmitt trigger took READY low for 0.5 to 1 us, discharging it with 200 nA from VN, so that the switches ran as
+the bridge and the pump preset VADJ before READY returned. On the whole rectifier at ss_cold and 1.2 V peak (plain
+ngspice runs of the benches' decks, extracted active diode) it ended the stall from a charged output, 5.3 us into
+the run with 0.2 pF (then 0.997 V, VCE 79.8%) and 2.9 us in with 0.1 pF (0.995 V and VCE 79.6% at 7 us, not yet
+steady); with 0.2 pF it brought the 8 us ramp to 0.997 V, steady, with no reverse charge; with either it did not
+trip on the stepped start; it was not run at ff_hot, where its level lay below 0.6 V and the stall sits at 0.48 V.
+It was withdrawn before landing: the offset bench instantiates the reference ahead of the active diode, so its 21
+new devices moved the fixed-seed mismatch draws of the comparator, and the 20 new samples read -3.8 to +16.7 mV
+(``signoff run signoff/active_diode.toml`` on a clean clone), missing comparator_offset_drawn, which had been met.
+The comparator's offset sigma (3.78 mV over the draws that pass, against a 3 mV budget) leaves the 15 mV row to
+the luck of the draw. A watchdog in a block of its own, beside the reference and after the active diodes in the
+rectifier, where no sampled bench holds it, is not built yet, and the ramp rows stay listed in signoff/pending.
