@@ -71,7 +71,7 @@ mismatch_drawn: layout
 crossings:
 	rm -rf build/crossings
 	-$(SIGNOFF) sim signoff/extra/crossings.toml rect --at vpk=1.2,1.8 --out build/crossings/rect
-	-$(SIGNOFF) sim signoff/extra/crossings.toml offset bias_start --out build/crossings/blocks
+	-$(SIGNOFF) sim signoff/extra/crossings.toml offset bias_start handback --out build/crossings/blocks
 	$(PYTHON) tools/runtable.py build/crossings/rect --bench rect \
 		--figures vce_pct,pce_pct,reverse_pct,lead_ns,controller_uw,max_device_v,pulses_per_half_cycle \
 		--out doc/crossings_rect.rst --title "Corner crossings: whole rectifier" \
@@ -82,6 +82,9 @@ crossings:
 	$(PYTHON) tools/runtable.py build/crossings/blocks --bench bias_start --figures t_start_us,iref_ua,ready_v,ready_iref_ua \
 		--out doc/crossings_bias.rst --title "Corner crossings: bias reference start-up" \
 		--intro "The bias_start bench on the schematic at the corner crossings (make crossings)."
+	$(PYTHON) tools/runtable.py build/crossings/blocks --bench handback --figures level_v,timer_us,handback_us,held_to_v \
+		--out doc/crossings_handback.rst --title "Corner crossings: hand-back" \
+		--intro "The handback bench on the schematic at the corner crossings (make crossings)."
 
 # outside CI: the model over amplitude, load and carrier at the three corners, with its
 # parameters from block runs on the drawn block (CSV and the curves in build/sweep)

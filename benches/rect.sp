@@ -10,6 +10,7 @@ Vigrect whole rectifier, EMF stepped on from zero output
 .include circuit/pump.spice
 .include circuit/bulk_switch.spice
 .include circuit/bias.spice
+.include circuit/handback.spice
 .include circuit/active_diode.spice
 .include circuit/vigrect.spice
 .include benches/emf.spice

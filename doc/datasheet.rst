@@ -9,7 +9,8 @@ comparator sets an SR latch that holds the switch on through conduction, and a c
 blanking time after set resets the latch early enough that the switch is off before the current reverses. The
 offset adapts: a clocked reader takes the sign of the input against the output a fixed delay after each
 switch-off, and a charge pump moves the voltage that sets the offset up after a late opening and down after an
-early one.
+early one. Until its reference has started the two switches run as a cross-coupled bridge, and a hand-back block
+returns them to the bridge for a fresh takeover whenever the controller holds the output below its level.
 
 Every figure here says where it comes from: *extracted* is the transistor netlist with the active diode drawn
 and extracted (capacitance only) and the other blocks as schematics, *schematic* is a block that stays
@@ -76,8 +77,7 @@ the switch-off lead window, the loop's settling time and its drift without pulse
 ss_cold, the hand-over above the controller's minimum supply, operation from VCTL 0.8 V, the 77% PCE margin at
 1.8 V peak, and the budgets of switch-on overshoot, compensating-offset range, offset sigma, reader, loop power,
 switch and CI time, the reader's early coarse step after a clear, and the sign-off tool's netlist label. Outside
-CI, on a field that grows over 8 or 16 us (``make ramp``): reverse charge, one pulse per half cycle and VCE at
-ss_cold and ff_hot.
+CI, on a field that grows over 8 or 16 us (``make ramp``): VCE at ss_cold.
 
 .. include:: electrical.rst
 
@@ -100,7 +100,9 @@ load needs one to keep its devices within their rating.
 
 Start-up with the EMF stepped on at tt and 1.2 V peak (extracted). While the reference is starting, each
 switch gate follows the opposite input and the two switches form a cross-coupled PMOS bridge. Once READY rises
-the latches take over.
+the latches take over. If the output then stays below the hand-back level (0.79 to 0.89 V at the three
+corners, handback bench, schematic) for 2 to 3 us, as when READY rises on a field still growing, READY falls for
+0.4 to 0.6 us and the bridge runs again before the next takeover (doc/low_supply.rst).
 
 .. image:: startup.png
 
@@ -123,15 +125,13 @@ Known limits
 
 At ss_cold and 1.2 V peak VCE is just under 80%, both from zero output and after a field gap: the adaptive loop
 is still climbing at the end of the run, held back by the compensating offset's short range and the pump's small
-up step at VCTL 1.0 V. At ff_hot and 1.8 V peak PCE is under 75%: the reader and pump add to the controller's
-power, and the drawn reader's sample delay sets the loop with the switch-off 1 to 3 ns early. At ss_cold the
-rectifier has a second, stalled state: started at 1.2 V peak from an output charged to 0.99 V with the tank
-empty, it settles near 0.8 V with VCE near 62% (stall bench), because the controller's minimum supply there lies
-above the start-up bridge's plateau and the hand-over above that minimum is not built. For the same reason a
-field that rises over 8 us or more leaves the rectifier stalled after the field is complete, with reverse charge
-far above 2%, at ss_cold and at ff_hot: READY rises while the field is still short of its value, below the
-controller's minimum supply. In ``make ramp`` (extracted, doc/ramp.rst) the output at ss_cold stays near 0.7 V for
-about 7.5 us after an 8 us rise and is still at 0.72 V, with 39.8% reverse charge, 10.5 us after a 16 us rise; at
-ff_hot it settles at 0.48 V with 55.3% reverse charge after either rise. At tt both rises reach the stepped start's
-figures. At 1.0 V peak and tt the controller does not take over from the start-up bridge and the output wanders
-near 0.57 V.
+up step at VCTL 1.0 V. The same holds after a field that grows over 8 or 16 us and after a start from an output
+charged to 0.99 V with the tank empty (``make ramp``, doc/ramp.rst, and the stall bench, extracted): the
+controller first takes over below its minimum supply and stalls, the hand-back ends the stall, and the output
+reaches the stepped start's operating point. At ff_hot and 1.8 V peak PCE is under 75%: the reader and pump add
+to the controller's power, and the drawn reader's sample delay sets the loop with the switch-off 1 to 3 ns early.
+The hand-back's level follows the corners only in part: at the sf crossing it lies at 0.49 V, under the
+controller's minimum supply there, and at the ss_hot crossing it reads high again below 0.67 V, so a stall at
+those corners would not be handed back (doc/crossings_handback.rst, schematic). At 1.0 V peak and tt the
+controller does not hold the output: it takes over below its minimum supply, and the output stays well under
+the hand-back level.

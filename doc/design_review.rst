@@ -235,5 +235,6 @@ work, by reading only. The findings and their fixes are below.
    * - 22
      - Field growing over 8 or 16 us: READY rises below the controller's minimum supply; output stalls.
      - serious
-     - None built; a hand-back watchdog was withdrawn.
-     - make ramp: stalled at ss_cold (39.8% reverse charge) and ff_hot (55.3%), listed.
+     - Hand-back block: below its level for 2 to 3 us, READY falls and the bridge runs again.
+     - make ramp: recovers at every corner, reverse charge at most 0.30%, one pulse; VCE 79.77% at ss_cold
+       (listed beside vce_1v2).

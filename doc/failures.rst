@@ -562,3 +562,43 @@ new devices moved the fixed-seed mismatch draws of the comparator, and the 20 ne
 The comparator's offset sigma (3.78 mV over the draws that pass, against a 3 mV budget) leaves the 15 mV row to
 the luck of the draw. A watchdog in a block of its own, beside the reference and after the active diodes in the
 rectifier, where no sampled bench holds it, is not built yet, and the ramp rows stay listed in signoff/pending.
+
+Attempt 2, kept: the hand-back in a block of its own (circuit/handback.spice), after the reference and both
+active diodes in the rectifier, so that the offset bench and the block runs, which hold the reference and the
+active diodes alone, draw the same samples. While READY is high and VCTL stays below its level for 2 to 3 us it
+takes READY low for 0.4 to 0.6 us; the switches run as the bridge, the pumps preset VADJ, and the controller takes
+over again from the bridge's plateau with the field that is there. With the EMF ramped over 8 and 16 us (``make
+ramp``, extracted) every run recovers: at ss_cold 0.996 V, 79.79 and 79.77% VCE and 0.00001% reverse charge, at
+ff_hot 0.927 V, 83.12% VCE and 0.30% reverse charge, at tt 81.30% VCE, with one pulse per half cycle everywhere;
+the stall bench at ss_cold reads 0.996 V and 79.74% VCE, steady by 8 us, where it had read 0.81 V (``signoff
+sim``, extracted), and the stepped start at ss_cold and 1.2 V peak hands nothing back (79.70% VCE). The
+failures met while drawing it up, on the block with the reference, VCTL held or stepped and the two inputs as
+ideal half waves (plain ngspice runs outside make, schematic), unless said:
+
+- A level from a stack of a low-Vt pfet and nfet, as in attempt 1, spread by 0.3 to 0.45 V from ss_cold to
+  ff_hot over the stack sizes tried (DC sweeps): placed at 0.9 V at ss_cold, it lay near 0.5 V at ff_hot,
+  where the stall sits at 0.48 V. The level is now the drop of a quarter of the comparator's bias current over
+  eleven 20.5 kOhm folds of the reference's resistor type, plus a threshold; it spreads by 0.1 V.
+- Below about 0.8 V the reference's current falls, the drop shrinks and the detector's gate stays near its
+  threshold, so with the pull-up also from the reference a low VCTL read high again (no low reading below
+  0.69 V at ff_hot). The pull-up is now a switched capacitor clocked by the two inputs, which needs no reference,
+  and the detector is capped by a reference mirror, which falls below it.
+- The capacitor's pfet switches, gated by ACN and ACP themselves, both conducted around each zero crossing and
+  read every VCTL as low; they are now clocked from inverters that switch at half VCTL and never overlap. nfet
+  transfer switches alone stopped 0.4 V short at VCTL 0.7 V, so the transfers are transmission gates.
+- With a 2.2 um square capacitor the level was 0.95 V at ss_cold, within 50 mV of the output at 1.2 V peak; at
+  1.5 um it is 0.89 V.
+- A six-transistor Schmitt trigger on the timer switched at 0.8 to 0.86 of VCTL, and at ff_hot and 0.47 V its
+  hysteresis vanished, so the hand-back chattered in 0.1 us bursts. A latch and a second counted timer now set
+  and end the hand-back.
+- Three low-Vt 1/0.15 um resets on the timer leaked about 10 nA at ff_hot, as much as the packets bring near
+  VCTL, and held it at 0.39 V under VCTL 0.47 V: the 8 us ramp at ff_hot stayed stalled at 0.479 V with 45.7% VCE
+  (``signoff sim``, extracted). The resets are 0.42/1 um.
+- The second timer, let go when QB fell, counted while READYIN was still low and held the latch unset (ff_hot,
+  0.47 V); let go by HB instead, it was reset as HB began to fall and the latch chattered (fs, 0.75 V). It is now
+  held by QB and by READYIN low.
+
+What is left: at the sf crossing the level is 0.49 V, under the controller's minimum supply (0.725 V there), and
+at the ss_hot crossing it reads high again below 0.67 V, so a stall there would not be handed back; at ss_cold
+the level reads low only down to 0.55 V, below which the reference has little current left (handback bench,
+doc/crossings_handback.rst and the CI runs). VCE at ss_cold after the ramps misses 80% only as vce_1v2 does.

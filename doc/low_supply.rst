@@ -2,9 +2,9 @@ Controller at low supply
 ========================
 
 At start-up the two switches run as a cross-coupled bridge until READY rises, and the controller then takes
-over at whatever VCTL the bridge has reached. At 1.2 V peak the bridge's plateau on the schematic is 0.645 V
-(ff_hot) to 0.790 V (ss_cold). The adaptive loop can only move a switch-off that ends before the current's zero,
-so the controller must finish a pulse there: one gate pulse per half cycle, with blanking plus the off path at
+over at whatever VCTL the bridge has reached, handing back to the bridge if VCTL then stays low (below). At
+1.2 V peak the bridge's plateau on the schematic is 0.645 V (ff_hot) to 0.790 V (ss_cold). The adaptive loop can
+only move a switch-off that ends before the current's zero, so the controller must finish a pulse there: one gate pulse per half cycle, with blanking plus the off path at
 most 8 ns, since a conduction pulse lasts 10 to 13 ns.
 
 The table gives, for each corner, the lowest VCTL at which the latch bench still met that budget, and the
@@ -80,9 +80,49 @@ reference's current is established, not at the controller's minimum: at 0.65 to 
 ``signoff run signoff/vigrect.toml`` (its last rise, extracted active diode, every corner and peak) and at 0.41 to
 0.60 V on the 100 us ramp of bias_start (schematic). The hand-over with hysteresis above the controller's minimum is
 not built; a VCTL detector tried for it moved about three times as far over corners as the plateau
-(Design failures, controller too slow below the bridge plateau). It stays listed in signoff/pending. On a field
-that grows over microseconds the reference completes its start before the field does, and READY then rises below
-the controller's minimum: at 0.69 to 0.72 V of VCTL with the field at 77 to 87% of its value at ss_cold, and at
-0.50 to 0.57 V with 59 to 68% at ff_hot. The rectifier then stalls, near 0.7 V at ss_cold and at 0.48 V at
-ff_hot, and stays there after the field is complete (``make ramp``, doc/ramp.rst; Design failures, stall on a
-growing field).
+(Design failures, controller too slow below the bridge plateau). It stays listed in signoff/pending.
+
+A takeover below the minimum does not last. The hand-back block (circuit/handback.spice) sits between the
+reference's READY and the active diodes: while READY is high and VCTL stays below its level for 2 to 3 us (25 to
+40 carrier cycles, counted on the inputs), it takes READY low for 0.4 to 0.6 us, so that the switches run as the
+bridge, the pumps preset VADJ, and the controller takes over again from the bridge's plateau with the field that
+is there. A start on a complete field lifts VCTL above the level well within the count, and at 1.2 V peak and
+above the output stays above it, so the block then does nothing. Its level, with VCTL falling at 10 mV/us in the
+handback bench (schematic; the CI runs at tt, ss_cold and ff_hot, and the corner crossings in
+doc/crossings_handback.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - level (V)
+     - reads low down to (V)
+   * - tt
+     - 0.80
+     - 0.40
+   * - ss_cold
+     - 0.89
+     - 0.55
+   * - ff_hot
+     - 0.79
+     - 0.40
+   * - ff_cold
+     - 0.83
+     - 0.40
+   * - fs
+     - 0.87
+     - 0.40
+   * - ss_hot
+     - 0.72
+     - 0.67
+   * - sf
+     - 0.49
+     - no hand-back down to 0.40
+
+The level lies above the controller's minimum supply at tt, ss_cold, ff_hot, ff_cold and fs, and under the output
+at 1.2 V peak everywhere. At sf it lies under the minimum, and at the ss_hot crossing the level reads high again
+below 0.67 V, so a stall there would not be handed back. On a field that grows over 8 or 16 us the reference
+completes its start before the field does and READY rises below the controller's minimum, at 0.60 to 0.76 V of
+VCTL in its last rise with the field at 82 to 100% of its value; the stalled takeovers before it are handed back,
+and every run reaches the stepped start's operating point (``make ramp``, doc/ramp.rst; Design failures, stall on
+a growing field).

@@ -760,3 +760,58 @@ def test_ready_current_fails_on_bad_input():
                                               ([3.0, 6.5], 3.0), ([6.5, 3.0], 3.0)])
 def test_farthest_from_target(values, expected):
     assert measure.farthest(values, 5.0) == expected
+
+
+# hand-back bench: VCTL falls at 10 mV/us from 1.1 V after 3 us
+
+def handback_run(level=0.85, timer=3.0, back=0.5, lets_go=None):
+    """A falling VCTL, LOWB low below level (high again below lets_go), READY low for back us timer us after."""
+    t = uneven_time(73 * US, 73001)
+    vctl = np.where(t < 3 * US, 1.1, 1.1 - 0.01 * (t - 3 * US) / US)
+    low = vctl < level
+    if lets_go is not None:
+        low &= vctl > lets_go
+    lowb = np.where(low, 0.0, vctl)
+    crossed = 3 * US + (1.1 - level) / 0.01 * US
+    fall = crossed + timer * US
+    ready = np.where((t > fall) & (t < fall + back * US), 0.0, vctl)
+    return t, vctl, lowb, ready
+
+
+def test_handback_level_timer_and_hand_back():
+    level, timer, back, held = measure.handback(*handback_run(), 3 * US)
+    assert level == pytest.approx(0.85, abs=1e-4)
+    assert timer == pytest.approx(3.0, abs=2e-3)
+    assert back == pytest.approx(0.5, abs=2e-3)
+    assert held == pytest.approx(0.4, abs=1e-4)
+
+
+def test_handback_detector_that_lets_go_shows():
+    *_, held = measure.handback(*handback_run(lets_go=0.55), 3 * US)
+    assert held == pytest.approx(0.55, abs=2e-3)
+
+
+def test_handback_chatter_at_the_level_is_not_a_let_go():
+    t, vctl, lowb, ready = handback_run()
+    near = (vctl < 0.85) & (vctl > 0.83) & (np.arange(len(t)) % 2 == 0)
+    lowb = np.where(near, vctl, lowb)
+    *_, held = measure.handback(t, vctl, lowb, ready, 3 * US)
+    assert held == pytest.approx(0.4, abs=1e-4)
+
+
+def test_handback_that_never_hands_back_fails():
+    t, vctl, lowb, _ = handback_run()
+    with pytest.raises(MeasureError, match="READY never falls"):
+        measure.handback(t, vctl, lowb, vctl, 3 * US)
+
+
+def test_handback_that_never_returns_fails():
+    t, vctl, lowb, ready = handback_run(back=100)
+    with pytest.raises(MeasureError, match="never returns"):
+        measure.handback(t, vctl, lowb, ready, 3 * US)
+
+
+def test_handback_level_never_crossed_fails():
+    t, vctl, _, ready = handback_run()
+    with pytest.raises(MeasureError, match="never crossed"):
+        measure.handback(t, vctl, vctl, ready, 3 * US)

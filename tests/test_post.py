@@ -433,3 +433,46 @@ def test_module_run_from_the_project_root(tmp_path, rect_run):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.count("\n") == 1
+
+
+# handback
+
+HANDBACK_NAMES = ["time", "v(vctl)", "v(xdut.lowb)", "v(ready)"]
+
+
+def handback_waves(level=0.85, timer=2.5e-6, back=0.5e-6):
+    """VCTL falling at 10 mV/us from 3 us; LOWB low below level; READY low for back, timer after the crossing."""
+    t = np.linspace(0, 73e-6, 73001)
+    vctl = np.where(t < 3e-6, 1.1, 1.1 - 1e4 * (t - 3e-6))
+    lowb = np.where(vctl < level, 0.0, vctl)
+    fall = 3e-6 + (1.1 - level) / 1e4 + timer
+    ready = np.where((t > fall) & (t < fall + back), 0.0, vctl)
+    return t, vctl, lowb, ready
+
+
+def test_handback_figures(tmp_path, capsys):
+    write_wrdata(tmp_path / "handback.dat", HANDBACK_NAMES, handback_waves())
+    code, out, err = run("handback", tmp_path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["level_v", "timer_us", "handback_us", "held_to_v"]
+    assert values["level_v"] == pytest.approx(0.85, abs=1e-4)
+    assert values["timer_us"] == pytest.approx(2.5, abs=2e-3)
+    assert values["handback_us"] == pytest.approx(0.5, abs=2e-3)
+    assert values["held_to_v"] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_handback_that_never_hands_back_prints_nothing(tmp_path, capsys):
+    t, vctl, lowb, _ = handback_waves()
+    write_wrdata(tmp_path / "handback.dat", HANDBACK_NAMES, (t, vctl, lowb, vctl))
+    assert failed(*run("handback", tmp_path, capsys), "READY never falls")
+
+
+def test_handback_missing_file(tmp_path, capsys):
+    assert failed(*run("handback", tmp_path, capsys), "handback.dat")
+
+
+def test_handback_deck_writes_what_the_post_reads():
+    deck = open(os.path.join(ROOT, "benches", "handback.sp")).read()
+    line = [ln for ln in deck.splitlines() if ln.startswith("wrdata handback.dat")][0]
+    assert line.split()[2:] == HANDBACK_NAMES[1:]

@@ -6,7 +6,7 @@ from conftest import CASES, ROOT
 from vigrect import rectbench
 from vigrect.netlist import NetlistError
 
-LEAVES = ["nlower", "pswitch", "comparator", "compensation", "reader", "pump", "bulk_switch", "bias"]
+LEAVES = ["nlower", "pswitch", "comparator", "compensation", "reader", "pump", "bulk_switch", "bias", "handback"]
 
 
 def cells(folder, names, extra=""):

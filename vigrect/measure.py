@@ -375,6 +375,40 @@ def ready_rise(t, ready, vctl):
     return float(rises[-1])
 
 
+def handback(t, vctl, lowb, ready, start, margin=0.05):
+    """Level (V), timer (us), hand-back (us) and lowest held level (V) on a falling VCTL.
+
+    After start, with VCTL falling, the level is VCTL where LOWB first falls through VCTL / 2,
+    the timer runs from there to READY's first fall, and the hand-back lasts until READY rises
+    again. LOWB may chatter near the level; the lowest held level is the highest VCTL more
+    than margin under the level at which LOWB reads high again, or the run's last VCTL if it
+    never does, so that a detector that lets go at low VCTL shows.
+    """
+    t, vctl, lowb, ready = series(t, vctl, lowb, ready)
+    after = t >= start
+    t, vctl, lowb, ready = t[after], vctl[after], lowb[after], ready[after]
+    if not ready[0] > 0.5 * vctl[0]:
+        raise MeasureError("READY is low when VCTL starts to fall")
+    if not lowb[0] > 0.5 * vctl[0]:
+        raise MeasureError("the level reads low before VCTL starts to fall")
+    falls = crossings(t, lowb - 0.5 * vctl, 0.0, -1)
+    if len(falls) == 0:
+        raise MeasureError("the level is never crossed")
+    crossed = float(falls[0])
+    level = float(at(t, vctl, crossed))
+    below = (t > crossed) & (vctl < level - margin) & (lowb > 0.5 * vctl)
+    held = float(vctl[below].max()) if np.any(below) else float(vctl[-1])
+    downs = crossings(t, ready - 0.5 * vctl, 0.0, -1)
+    downs = downs[downs > crossed]
+    if len(downs) == 0:
+        raise MeasureError("READY never falls after the level is crossed")
+    ups = crossings(t, ready - 0.5 * vctl, 0.0, +1)
+    ups = ups[ups > downs[0]]
+    if len(ups) == 0:
+        raise MeasureError("READY never returns after the hand-back")
+    return level, 1e6 * (downs[0] - crossed), 1e6 * (ups[0] - downs[0]), held
+
+
 def pulse_leads(t, current, gate, vctl, start, stop, fit=1e-9):
     """(gate rise, lead in ns) of each pulse of one switch that ends in [start, stop].
 

@@ -1,4 +1,4 @@
-"""Figures of the rect, offset, latch and bias_start benches from the files their decks write."""
+"""Figures of the rect, offset, latch, bias_start and handback benches from the files their decks write."""
 
 import math
 import os
@@ -168,7 +168,23 @@ def bias_start(folder):
     ]
 
 
-BENCHES = {"rect": rect, "offset": offset, "latch": latch, "bias_start": bias_start}
+# VCTL starts to fall at 3 us in benches/handback.sp
+HANDBACK_FALL = 3e-6
+
+
+def handback(folder):
+    waves = read_wrdata(os.path.join(folder, "handback.dat"))
+    columns = [waves[name] for name in ("time", "vctl", "xdut.lowb", "ready")]
+    level, timer, back, held = measure.handback(*columns, HANDBACK_FALL)
+    return [
+        ("level_v", lambda: level),
+        ("timer_us", lambda: timer),
+        ("handback_us", lambda: back),
+        ("held_to_v", lambda: held),
+    ]
+
+
+BENCHES = {"rect": rect, "offset": offset, "latch": latch, "bias_start": bias_start, "handback": handback}
 
 # rect's figures share one steady-state window, so a failed one voids them all
 WHOLE = ("rect",)

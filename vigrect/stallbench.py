@@ -8,9 +8,11 @@ from vigrect.modelbench import precharged_text
 from vigrect.raw import read_raw
 
 # The fixed offset held this start at 0.65 to 0.69 V at ss_cold and 1.2 V peak, while the
-# start from zero reached 1.00 V. Both states are steady well within the run.
+# start from zero reached 1.00 V. Both states are steady well within 4 us. A stall below the
+# hand-back level is handed back to the bridge after about 3 us and the controller then starts
+# again, so the run goes on to 10 us, where a start that has recovered is steady again.
 CHARGED = 0.99
-STOP = "4u"
+STOP = "10u"
 
 
 def run(folder, header, netlist):

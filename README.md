@@ -17,7 +17,9 @@ finds its own switch-off point over corners, mismatch, amplitude and load. A dyn
 switch's n-well at the higher of its input and the output, and a self-biased reference with start-up biases
 the comparators. The reference's start-up stays on until a ratio of two currents on its nodes shows the core
 near its operating point, so it restarts from whatever charge a collapsed output left behind, and READY rises
-only then. Everything runs from the rectified output.
+only then. A hand-back block between the reference and the active diodes takes READY low again for about half a
+microsecond when the output stays below its level for 2 to 3 us after READY rose, so that a controller that took
+over below its minimum supply starts again from the bridge. Everything runs from the rectified output.
 
 ```
   coil (EMF, L2, R2)   C2                      VOUT ──┬── RL 1 kOhm ──┐
@@ -26,7 +28,7 @@ only then. Everything runs from the rectified output.
             │         │               bulk_switch A   │
             │      nlower                             └── VCTL (joins VOUT at CL)
             │         │               bulk_switch B          │
-            │         │     INX ◄── ACP   ▼ WELLB         bias ── IBA, IBB, READY
+            │         │     INX ◄── ACP   ▼ WELLB    bias ── IBA, IBB, READY0 ── handback ── READY
  ACN ───────┴─────────┴──── IN  active_diode B ───────┘
  active_diode = pswitch + comparator + compensation (latch, blanking, offset control, start-up, driver)
                 + reader (clocked sign of IN - VOUT after each switch-off) + pump (VADJ, the offset's state)
@@ -36,7 +38,7 @@ only then. Everything runs from the rectified output.
 
 The figures below come from `signoff run signoff/vigrect.toml` on this design as CI ran it, with the active diode (switch,
 comparator, compensation, reader and pump) drawn and extracted (capacitance only) in both positions and the
-other blocks (nlower, bulk switches, reference) as schematics. The EMF is set at tt for each loaded peak on the
+other blocks (nlower, bulk switches, reference, hand-back) as schematics. The EMF is set at tt for each loaded peak on the
 fixed design's extraction and held at the other corners, so the measured peak differs there. The rectifier
 starts from zero output in every run, and the figures are taken over the last 10 carrier cycles of a 6 us
 start at 1.0 and 1.2 V peak and a 5.5 us one above, long enough for settle_us to fail; at 1.2 V peak the same
@@ -106,10 +108,11 @@ by more than the steady-state check allows.
 
 On a field that grows from zero over 8 or 16 us to the 1.2 V setting (`make ramp`, outside CI, doc/ramp.rst,
 extracted active diode) READY rises before the field is complete and below the controller's minimum supply, and
-the rectifier stalls: at ff_hot it settles at 0.478 V with 55.3% reverse charge after either ramp, and at ss_cold it
-is still at 0.724 V with 39.8% reverse charge 10.5 us after the 16 us ramp, while after the 8 us ramp it recovers
-about 7.5 us after the field is complete. At tt both ramps reach the stepped start's figures. The rows are listed
-in signoff/pending (Design failures, stall on a growing field).
+the controller stalls until the hand-back gives the switches back to the bridge; every run then reaches the
+stepped start's operating point. Over the last 10 cycles, 10.5 us after the field is complete, reverse charge is
+at most 0.30% (ff_hot) with one pulse per half cycle at every corner, and VCE is 79.77 to 79.79% at ss_cold,
+81.30% at tt and 83.12% at ff_hot; ramp_vce is listed beside vce_1v2 in signoff/pending (Design failures, stall on a
+growing field).
 
 The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.002% now)
 but costs efficiency: the reader and pump add about 30 uW to each active diode's controller at 1.8 V, and the
@@ -152,7 +155,8 @@ its delays are the nominal ones.
 | latch | one extracted active diode walked through start-up, arming, set, blanking, reset and lock, at VCTL 1.0 and 1.6 V, VADJ held at its preset | pulses per half cycle, start-up pulses, blanking, OUT-to-GATE delays |
 | loop | the extracted pair with forced late and early openings at VCTL 1.0 and 1.6 V, and Vc read at forced VADJ | step_late_mv and step_early_mv (signed Vc steps), coarse steps, sample_ns |
 | hold | the same forced openings, each level followed by 10 us without pulses after an early reading (ff_hot, the row's corner) | drift_steps |
-| stall | the whole rectifier at ss_cold from an output charged to 0.99 V with the tank empty | vce_pct, steady |
+| stall | the whole rectifier at ss_cold from an output charged to 0.99 V with the tank empty, for 10 us, so that a stall below the hand-back level is handed back and read again | vce_pct, steady |
+| handback | the reference and the hand-back block alone, VCTL held at 1.1 V for 3 us and then falling at 10 mV/us, the inputs as ideal half waves 0.1 V above VCTL | level_v, timer_us, handback_us, held_to_v |
 | restart | the whole rectifier from zero output for 6 us, the field taken away for 2.5 us with 50 ns edges (the output falls to about 5 mV), and back for 10.5 us: in a signoff run this is the rect run at 1.2 V peak, which goes on through the gap and reads its own rows up to the field's end | t90_us from the return to 90% of the plain start's output, and vce_pct, pce_pct and reverse_pct over the last 10 cycles |
 
 Every transient runs at a relative tolerance of 1e-3, ngspice's default where a deck sets none: the rect deck, the decks built on it (stall, restart and the
