@@ -93,8 +93,9 @@ XNC D RIB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 
 * hand-back timer
 * E counts the same way from zero once QB has fallen and ends the hand-back after
-* 5 to 8 cycles, while the bridge lifts VCTL and the pumps preset VADJ. QB and RIB hold it at zero otherwise: held by HB instead, E was
-* let go as HB began to fall and the latch chattered (fs, VCTL 0.75 V).
+* 5 to 8 cycles, while the bridge lifts VCTL and the pumps preset VADJ. QB and
+* RIB hold it at zero otherwise: held by HB instead, E was let go as HB began to
+* fall and the latch chattered (fs, VCTL 0.75 V).
 XPE PE CKPB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNE PE ACN E GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
@@ -147,7 +148,6 @@ XPO1 READY RIB OP VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO2 OP HB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 
 * wire loads
 CD D 0 1f

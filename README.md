@@ -119,9 +119,11 @@ but costs efficiency: the reader and pump add about 30 uW to each active diode's
 drawn reader's sample delay makes the loop settle with the switch-off 1 to 3 ns early from tt upwards, so PCE at
 ff_hot and 1.8 V falls from 75.5% to 72.85% (Design failures, sample delay on the early side). At ss_cold the loop
 is still climbing at the end of the run, held back by the comparator's Vc range and the pump's small UP step at
-low VCTL. The controller's minimum supply and the hand-over are in doc/low_supply.rst. The mismatch runs
-(doc/mismatch.rst, doc/mismatch_drawn.rst) and the corner crossings (doc/crossings_*.rst) were made on the fixed
-sink and have not been run on this design. The delay budget of the switching path is in doc/timing.rst, also from
+low VCTL. The controller's minimum supply, the hand-over and the hand-back are in doc/low_supply.rst. The mismatch
+runs (doc/mismatch.rst, doc/mismatch_drawn.rst) and the corner crossings of the rect, offset and bias_start
+benches (doc/crossings_rect.rst, doc/crossings_offset.rst, doc/crossings_bias.rst) were made on the fixed sink and
+have not been run on this design; the handback bench was run at the crossings on this design alone
+(doc/crossings_handback.rst, its part of `make crossings`). The delay budget of the switching path is in doc/timing.rst, also from
 the fixed sink.
 
 What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`. The design's
@@ -204,8 +206,9 @@ writes the delay budget of the switching path into doc/timing.rst.
 device sizes in `circuit/` were chosen from. `make emf` finds the EMF that gives each loaded peak at tt and
 rewrites `benches/emf.spice` (5 to 15 minutes on four cores). Both tools run ngspice directly, without the settings that
 the benches get under `signoff` (`ngbehavior=hsa`, one thread), so the EMF is found under other simulator
-settings than the rect bench uses; the measured peaks in CI are within 0.3% of their settings (emf rows), and
-the search has not been run again under the benches' settings.
+settings than the rect bench uses; the measured peaks in CI are 1.0 to 2.2% below their settings (1.191, 1.474 and
+1.761 V at tt), so emf_1v8 misses its 2% by 3 mV and is listed, and the search has not been run again under the
+benches' settings.
 
 ## Sign-off
 
