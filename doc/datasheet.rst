@@ -133,5 +133,7 @@ to the controller's power, and the drawn reader's sample delay sets the loop wit
 The hand-back's level follows the corners only in part: at the sf crossing it lies at 0.49 V, under the
 controller's minimum supply there, and at the ss_hot crossing it reads high again below 0.67 V, so a stall at
 those corners would not be handed back (doc/crossings_handback.rst, schematic). At 1.0 V peak and tt the
-controller does not hold the output: it takes over below its minimum supply, and the output stays well under
-the hand-back level.
+controller does not hold the output: it takes over below its minimum supply, the output falls to about 0.55 V,
+and the hand-back returns the switches to the bridge every 2 us or so, so the output swings between 0.55 and
+0.70 V. The hand-back draws 3.8 uA at tt and VCTL 1.5 V and 10.4 uA at ff_hot and 1.8 V (the block with the
+reference, inputs as ideal half waves, schematic), most of the latter in the inverters that square the inputs.

@@ -510,6 +510,8 @@ offset samples, run one at a time on the one core that signoff gives each of fiv
 now runs under signoff/active_diode.toml (268 s there). CI fits its 120 minutes on this host with little to
 spare and is still past the budget of 25 rect runs; the three 19 us rect runs at 1.2 V peak and the 40 samples
 are most of it. This is not mended.
+The hand-back lengthened the stall bench from 4 to 10 us at ss_cold, so that a stall is handed back and read
+again; the last clean-clone run took 321.5 CPU-minutes, about 63 rect runs of 5.1 CPU-minutes on its host.
 
 Loop step after the reference's mend
 ------------------------------------
@@ -602,3 +604,9 @@ What is left: at the sf crossing the level is 0.49 V, under the controller's min
 at the ss_hot crossing it reads high again below 0.67 V, so a stall there would not be handed back; at ss_cold
 the level reads low only down to 0.55 V, below which the reference has little current left (handback bench,
 doc/crossings_handback.rst and the CI runs). VCE at ss_cold after the ramps misses 80% only as vce_1v2 does.
+The block also costs power: it draws 3.8 uA at tt and VCTL 1.5 V and 10.4 uA at ff_hot and 1.8 V (the block with
+the reference, inputs as ideal half waves 0.2 V above VCTL, 3 us, plain ngspice, schematic), and in the CI run
+the controller took 370 uW at tt and 1.5 V peak (368 before) and 679 uW at ff_hot and 1.8 V (669), with PCE
+there at 72.40% (72.85%). The two inverters that square the inputs carry 1.3 and 6.3 uA of it in slow crowbar
+across each sine: with 0.42/2 um devices in them the block drew 2.5 and 4.1 uA in the same runs. That change
+is not made, since it would need the ramps and CI run again.

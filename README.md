@@ -46,65 +46,66 @@ run then goes on through the restart bench's field gap.
 
 | row | limit | worst figure (extracted) | status |
 |---|---|---|---|
-| main_tt: PCE at 1.5 V, tt | at least 75% | 75.32% | met |
+| main_tt: PCE at 1.5 V, tt | at least 75% | 75.23% | met |
 | main: VCE at 1.5 V | at least 80% | 86.6% (ss_cold) | met |
-| vce_1v2: VCE at 1.2 V | at least 80% | 79.77% (ss_cold) | missed, listed |
-| pce_1v8: PCE at 1.8 V | at least 75% | 72.85% (ff_hot) | missed, listed |
+| vce_1v2: VCE at 1.2 V | at least 80% | 79.70% (ss_cold) | missed, listed |
+| pce_1v8: PCE at 1.8 V | at least 75% | 72.40% (ff_hot) | missed, listed |
 | reverse_1v2: reverse charge at 1.2 V | at most 2% | 0.30% (ff_hot) | met |
 | reverse_1v8: reverse charge at 1.8 V | at most 2% | 0.25% (ff_hot) | met |
-| startup_1v2: t90 at 1.2 V | at most 10 us | 1.84 us (ss_cold) | met |
-| controller_power at 1.5 V, tt | at most 400 uW | 368 uW | met |
+| startup_1v2: t90 at 1.2 V | at most 10 us | 1.66 us (ss_cold) | met |
+| controller_power at 1.5 V, tt | at most 400 uW | 370 uW | met |
 | comparator_offset, 20 samples at tt | within 15 mV | -5.3 to +8.1 mV | met |
 | comparator_offset_drawn, 20 samples at tt (signoff/active_diode.toml) | within 15 mV | 8.06 mV | met |
-| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench, against the rect run at the same point) | at most 3 points | 0.11 to 1.39 points (1.39 at tt, 1.2 V) | met |
+| model_agreement: model minus transistor PCE at 1.2 and 1.8 V (model bench, against the rect run at the same point) | at most 3 points | 0.04 to 1.53 points (1.53 at tt, 1.2 V) | met |
 | model_offsets: model PCE with each sample's offsets, 20 samples, tt, 1.5 V | at least 72% | 76.19% | met |
 | project: model_pce_tt, model PCE at 1.5 V, tt, no mismatch | at least 75% | 76.23% | met |
 | project: model_offsets_reverse, model reverse charge, 20 samples, tt, 1.5 V | at most 2% | 0.0021% | met |
 | project: model_offsets_reverse_ss, the same at ss_cold, 1.2 V | at most 2% | 0.34% (sample 4) | met |
 | project: reader_offset, both readers of each of 20 samples, tt, 1.5 V (model_offsets) | within 15 mV | -4.5 to +12.5 mV | met |
 | vce_1v8_stretch | at least 90% | 89.5% (ss_cold) | missed (stretch) |
-| operation_1v0_stretch | at least 80% at 1.0 V, tt | no figure: output not steady (about 0.57 V) | missed (stretch) |
-| project: lead_window, lead at 1.2 and 1.8 V | 0.3 to 1.5 ns | -0.97 ns (ss_cold, 1.2 V) to 3.17 ns (ss_cold, 1.8 V) | missed, listed |
-| project: settle, READY to the last unsettled pulse | at most 3 us | 4.94 us (ff_hot, 1.8 V) | missed, listed |
-| project: first_opening, largest IN - VOUT after an opening, first 40 pulses | at most 300 mV | 91.9 mV (ss_cold, 1.8 V) | met |
-| project: largest device voltage | at most 1.95 V | 1.922 V (ss_cold, 1.8 V) | met |
+| operation_1v0_stretch | at least 80% at 1.0 V, tt | no figure: output not steady (0.58 to 0.61 V) | missed (stretch) |
+| project: lead_window, lead at 1.2 and 1.8 V | 0.3 to 1.5 ns | -1.05 ns (ss_cold, 1.2 V) to 3.01 ns (tt, 1.8 V) | missed, listed |
+| project: settle, READY to the last unsettled pulse | at most 3 us | 4.93 us (ff_hot, 1.8 V) | missed, listed |
+| project: first_opening, largest IN - VOUT after an opening, first 40 pulses | at most 300 mV | 103.6 mV (ff_hot, 1.8 V) | met |
+| project: largest device voltage | at most 1.95 V | 1.919 V (ss_cold, 1.8 V) | met |
 | project: pulses per half cycle | exactly 1 | 1 at every corner and peak from 1.2 V | met |
-| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.191, 1.476, 1.764 V met; no figure at 1.0 V (output not steady) | listed at 1.0 V |
+| project: measured peak within 2% at tt | 1.0, 1.2, 1.5, 1.8 V | 1.191 and 1.474 V met, 1.761 V missed; no figure at 1.0 V (output not steady) | listed at 1.0 and 1.8 V |
 | project: latch_pulses and latch_startup (latch bench) | one pulse a half cycle; none while READY is low | 1 and 0 at every corner | met |
 | project: latch_blanking | 1.5 to 3 ns | 1.30 (ff_hot) to 3.83 ns (ss_cold) | missed, listed |
 | project: latch_set_delay | at most 1.5 ns | 1.11 ns (ss_cold) | met |
 | project: latch_reset_delay | at most 2.0 ns | 2.47 ns (ss_cold) | missed, listed |
 | project: loop_step_late and loop_step_early, signed Vc step after a forced opening (loop bench) | above +0.1 and below -0.1 mV | +0.92 and -1.82 mV (ss_cold) | met |
 | project: loop_hold, VADJ drift in 10 us without pulses, ff_hot (hold bench) | at most 1 fine step | 1.08 steps | missed, listed |
-| project: stall_vce, from 0.99 V with the tank empty, ss_cold, 1.2 V (stall bench) | at least 80% | 61.9% (VOUT 0.81 V) | missed, listed |
+| project: stall_vce, from 0.99 V with the tank empty, ss_cold, 1.2 V (stall bench) | at least 80% | 79.74% (VOUT 0.996 V, after the hand-back) | missed, listed |
 | project: stall_steady | steady | steady | met |
-| project: restart_startup, after a 2.5 us field gap that empties the output, 1.2 V (restart bench) | at most 10 us from the return | 2.23 us (ss_cold) | met |
-| project: restart_vce, 10.5 us after the return, 1.2 V | at least 80% | 79.86% (ss_cold; 81.4% tt, 83.2% ff_hot) | missed, listed |
+| project: restart_startup, after a 2.5 us field gap that empties the output, 1.2 V (restart bench) | at most 10 us from the return | 1.90 us (ss_cold) | met |
+| project: restart_vce, 10.5 us after the return, 1.2 V | at least 80% | 79.76% (ss_cold; 81.3% tt, 83.1% ff_hot) | missed, listed |
 | project: restart_reverse, 10.5 us after the return, 1.2 V | at most 2% | 0.30% (ff_hot) | met |
 | bias_startup: reference within 10% of its final current after the output's ramp (schematic) | at most 2 us | 0.77 us (tt) | met |
 | project: reference current and READY (schematic) | 2 to 10 uA, READY above 0.5 V | 3.74 to 5.71 uA, READY 0.79 V (after the field gap) | met |
 | project: bias_ready_current, reference current as READY rises, both steps (schematic) | at least 2 uA | 5.20 uA (ss_cold) | met |
+| project: handback_level, VCTL below which the hand-back runs (handback bench, schematic) | 0.6 to 0.95 V | 0.79 (ff_hot) to 0.89 V (ss_cold) | met |
 
 The rect bench at each corner and peak (extracted active diode, `signoff run`):
 
 | figure | tt 1.2 V | tt 1.5 V | tt 1.8 V | ss_cold 1.2 V | ss_cold 1.5 V | ss_cold 1.8 V | ff_hot 1.2 V | ff_hot 1.5 V | ff_hot 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|
-| measured input peak (V) | 1.191 | 1.476 | 1.764 | 1.249 | 1.519 | 1.804 | 1.117 | 1.403 | 1.683 |
-| VCE (%) | 81.4 | 87.6 | 90.2 | 79.77 | 86.6 | 89.5 | 83.2 | 88.6 | 91.1 |
-| PCE (%) | 72.2 | 75.3 | 76.0 | 74.0 | 76.7 | 77.5 | 68.8 | 71.8 | 72.9 |
-| reverse charge (%) | 0.002 | 0.002 | 0.002 | 0.002 | 0.000 | 0.000 | 0.30 | 0.27 | 0.25 |
-| t90 (us) | 1.62 | 1.43 | 1.40 | 1.84 | 1.51 | 1.40 | 1.55 | 1.43 | 1.36 |
-| controller power (uW) | 192 | 368 | 590 | 168 | 336 | 538 | 231 | 429 | 669 |
-| largest device voltage (V) | 1.374 | 1.543 | 1.892 | 1.714 | 1.795 | 1.922 | 1.158 | 1.483 | 1.822 |
-| input overshoot (mV) | 248 | 224 | 225 | 282 | 246 | 243 | 213 | 198 | 200 |
-| switch-off lead, window (ns) | 2.51 to 2.57 | 1.72 to 2.82 | 0.81 to 2.98 | -0.97 to -0.00 | 1.88 to 2.91 | 1.49 to 3.17 | 2.20 to 2.64 | 1.12 to 2.54 | 0.64 to 2.79 |
-| settle (us) | 2.67 | 4.78 | 4.88 | 4.56 | 4.71 | 4.88 | 2.76 | 4.81 | 4.94 |
-| first opening (mV) | 33 | 78 | 89 | 61 | 81 | 92 | 58 | 70 | 84 |
+| measured input peak (V) | 1.191 | 1.474 | 1.761 | 1.249 | 1.518 | 1.803 | 1.116 | 1.401 | 1.679 |
+| VCE (%) | 81.4 | 87.6 | 90.2 | 79.70 | 86.6 | 89.5 | 83.1 | 88.6 | 91.1 |
+| PCE (%) | 72.0 | 75.2 | 76.1 | 73.8 | 76.6 | 77.3 | 68.6 | 71.4 | 72.4 |
+| reverse charge (%) | 0.002 | 0.002 | 0.002 | 0.010 | 0.000 | 0.000 | 0.30 | 0.27 | 0.25 |
+| t90 (us) | 1.43 | 1.36 | 1.32 | 1.66 | 1.36 | 1.29 | 1.43 | 1.36 | 1.32 |
+| controller power (uW) | 194 | 370 | 590 | 169 | 337 | 546 | 232 | 434 | 679 |
+| largest device voltage (V) | 1.368 | 1.542 | 1.891 | 1.711 | 1.793 | 1.919 | 1.326 | 1.477 | 1.850 |
+| input overshoot (mV) | 249 | 223 | 224 | 282 | 245 | 241 | 214 | 199 | 200 |
+| switch-off lead, window (ns) | 2.48 to 2.55 | 1.54 to 2.72 | 1.01 to 3.01 | -1.05 to -0.00 | 1.83 to 2.76 | 1.44 to 2.91 | 2.26 to 2.74 | 1.03 to 2.68 | 0.58 to 2.68 |
+| settle (us) | 2.67 | 4.83 | 4.92 | 4.64 | 4.78 | 4.90 | 3.95 | 4.81 | 4.93 |
+| first opening (mV) | 35 | 75 | 95 | -27 | 83 | 89 | 58 | 66 | 104 |
 
-At tt and 1.0 V peak the run gives no figure: READY rises at about 1.4 us with VCTL near 0.67 V, below the
-controller's minimum supply, and the output falls to 0.55 to 0.58 V while the controller skips pulses in a
-pattern that repeats about every 24 cycles, so the last 10 cycles (0.572 V) and the 10 before (0.575 V) differ
-by more than the steady-state check allows.
+At tt and 1.0 V peak the run gives no figure: READY rises at 1.3 us with VCTL at 0.70 V, below the
+controller's minimum supply, the output falls to about 0.55 V, and the hand-back gives the switches back to the
+bridge every 2 us or so, so the output swings between the bridge's 0.68 to 0.70 V and the stalled controller,
+and the last 10 cycles (0.609 V) and the 10 before (0.576 V) differ by more than the steady-state check allows.
 
 On a field that grows from zero over 8 or 16 us to the 1.2 V setting (`make ramp`, outside CI, doc/ramp.rst,
 extracted active diode) READY rises before the field is complete and below the controller's minimum supply, and
@@ -219,16 +220,16 @@ means that everything that failed is listed in `signoff/pending`, which is the o
 not built yet; `make test` prints it.
 
 CI runs `make setup test` through .ci/run, which prints its own CPU time at the end. The last run, on a clean
-clone with an empty HOME, alone on 8 cores, took 58 minutes (3474 s), with 377.4 CPU-minutes of user time and 1.8 of
-system time. One rect run at tt and 1.5 V peak alone took 6.8 CPU-minutes on the same host after it (405 s user,
-2 s system, 406 s wall), so the run came to about 56 rect-run units. CI thus fits its 120 minutes on this host with
+clone with an empty HOME, alone on 8 cores, took 51 minutes (3055 s), with 319.5 CPU-minutes of user time and 2.0 of
+system time. One rect run at tt and 1.5 V peak alone took 5.1 CPU-minutes on the same host after it (304 s user,
+2 s system, 305 s wall), so the run came to about 63 rect-run units. CI thus fits its 120 minutes on this host with
 8 cores, and stays past the budget of 25 rect-run units; a host with 2 cores, or one three times slower, would run
 past 120 minutes (Design failures, CI past its time limit). The three rect runs at 1.2 V peak, which carry the
-restart bench's field gap, the 40 model_offsets samples and the seven other rect runs are most of it. In that run
-the vigrect spec check took 48 minutes and its four planted faults 304 s, and the faults check of
-signoff/active_diode.toml 159 s. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN
-for signoff/vigrect.toml, every failure on signoff/pending; the run before it, on the same design, printed the same
-figures, and the figures above come from it.
+restart bench's field gap, the 40 model_offsets samples, the seven other rect runs and the 10 us stall run are most
+of it. In that run the vigrect spec check took 43 minutes and its four planted faults 250 s, and the faults check
+of signoff/active_diode.toml 95 s. That run ended with SIGNOFF PASS for signoff/active_diode.toml and SIGNOFF OPEN
+for signoff/vigrect.toml, every failure on signoff/pending; the run before it, on the same design with emf_1v8 not
+yet listed, printed the same figures, and ended with SIGNOFF FAIL on that row alone.
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy of the project; each is
 a deliberate test bug, and the run must see it fail the row named. In the last run:
