@@ -115,11 +115,12 @@ at most 0.30% (ff_hot) with one pulse per half cycle at every corner, and VCE is
 81.30% at tt and 83.12% at ff_hot; ramp_vce is listed beside vce_1v2 in signoff/pending (Design failures, stall on a
 growing field).
 
-The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.002% now)
+The adaptive loop removes the reverse charge at ss_cold and 1.2 V peak (4.96% with the fixed sink, 0.01% now)
 but costs efficiency: the reader and pump add about 30 uW to each active diode's controller at 1.8 V, and the
 drawn reader's sample delay makes the loop settle with the switch-off 1 to 3 ns early from tt upwards, so PCE at
-ff_hot and 1.8 V falls from 75.5% to 72.85% (Design failures, sample delay on the early side). At ss_cold the loop
-is still climbing at the end of the run, held back by the comparator's Vc range and the pump's small UP step at
+ff_hot and 1.8 V falls from 75.5% to 72.85%, and to 72.40% with the hand-back, which draws about 19 uW there in
+a block run (Design failures, sample delay on the early side; stall on a growing field). At ss_cold the loop is
+still climbing at the end of the run, held back by the comparator's Vc range and the pump's small UP step at
 low VCTL. The controller's minimum supply, the hand-over and the hand-back are in doc/low_supply.rst. The mismatch
 runs (doc/mismatch.rst, doc/mismatch_drawn.rst) and the corner crossings of the rect, offset and bias_start
 benches (doc/crossings_rect.rst, doc/crossings_offset.rst, doc/crossings_bias.rst) were made on the fixed sink and
