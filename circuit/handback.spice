@@ -12,7 +12,9 @@
 
 * clocks
 * CKPB is low while ACP is above about half VCTL and CKNB while ACN is, so the
-* charging and sharing switches below never conduct together
+* charging and sharing switches below never conduct together. Minimum devices:
+* each drives three switch gates. Their crowbar across each slow sine is most of
+* the block's 10.4 uA at ff_hot and 1.8 V (block run, schematic).
 XNCP CKPB ACP GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPCP CKPB ACP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
@@ -26,9 +28,10 @@ XPCN CKNB ACN VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 * A sits 11 x 20.5 kOhm times 1.25 uA (about 0.28 V) below VCTL. The reference's
 * current is a threshold step over the same resistor type, so the drop moves
 * little with corner: the level spreads over 0.1 V at the three corners, where
-* trial stacks of two thresholds spread by 0.3 to 0.45 V (DC sweeps, schematic). XND pulls N1 down
-* once A is above its threshold. Below about 0.8 V the reference's current falls,
-* the drop shrinks and A stays near that threshold; XNDL then caps XND.
+* trial stacks of two thresholds spread by 0.3 to 0.45 V (DC sweeps, schematic).
+* XND pulls N1 down once A is above its threshold. Below about 0.8 V the
+* reference's current falls, the drop shrinks and A stays near that threshold;
+* XNDL then caps XND.
 XR1 VCTL R1 GND sky130_fd_pr__res_high_po w=0.69 l=44
 XR2 R1 R2 GND sky130_fd_pr__res_high_po w=0.69 l=44
 XR3 R2 R3 GND sky130_fd_pr__res_high_po w=0.69 l=44
@@ -53,7 +56,8 @@ XNDL DL IB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.6 l=8
 + ad=0.174 as=0.174 pd=1.78 ps=1.78
 * N1's load: CL1 charged to VCTL while ACP is high and shared with N1 while ACN
 * is: a pull-up in proportion to VCTL - N1, with no reference. At 2.2 x 2.2 um
-* it set the level at 0.95 V at ss_cold.
+* it set the level at 0.95 V at ss_cold. The switches are 1 um wide: nfet
+* transfers of 0.42 um stopped 0.4 V short at VCTL 0.7 V.
 XPL1 PL CKPB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNL1 PL ACN N1 GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
@@ -63,7 +67,8 @@ XPL2 PL CKNB N1 VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XCL1 PL GND sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * about twenty times CL1, so that a packet moves N1 by a twentieth
 XCN1 N1 GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* LOWB is high while VCTL is above the level
+* LOWB is high while VCTL is above the level; L 1 um limits the crowbar while N1
+* crosses slowly, and the wider pfet puts the threshold near half VCTL
 XNLW LOWB N1 GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLW LOWB N1 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1
@@ -73,7 +78,8 @@ XPLW LOWB N1 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1
 * Each half cycle with ACP high charges CU to VCTL, and each one with ACN high
 * shares it with D: D rises as 1 - exp(-n CU/CD) towards VCTL and sets the latch
 * after 25 to 40 cycles, time for a start on a complete field to lift VCTL
-* above the level. LOWB, HB and RIB hold D at zero. The switches are long
+* above the level: CD is about 40 times CU with its switches' junctions.
+* LOWB, HB and RIB hold D at zero. The switches are long
 * and narrow: at 1/0.15 um three of them leaked about 10 nA at ff_hot, as much as
 * the packets bring near VCTL, and held D under the latch's threshold.
 XPU PU CKPB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
@@ -93,9 +99,9 @@ XNC D RIB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 
 * hand-back timer
 * E counts the same way from zero once QB has fallen and ends the hand-back after
-* 5 to 8 cycles, while the bridge lifts VCTL and the pumps preset VADJ. QB and
-* RIB hold it at zero otherwise: held by HB instead, E was let go as HB began to
-* fall and the latch chattered (fs, VCTL 0.75 V).
+* 5 to 8 cycles (CE about 7 times CUE), while the bridge lifts VCTL and the
+* pumps preset VADJ. QB and RIB hold it at zero otherwise: held by HB instead,
+* E was let go as HB began to fall and the latch chattered (fs, VCTL 0.75 V).
 XPE PE CKPB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNE PE ACN E GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
@@ -133,7 +139,7 @@ XPH2 HP1 E HP2 VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XPH3 HP2 RIB VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* READYIN inverted
+* READYIN inverted, minimum logic
 XNI RIB READYIN GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPI RIB READYIN VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35

@@ -135,5 +135,6 @@ controller's minimum supply there, and at the ss_hot crossing it reads high agai
 those corners would not be handed back (doc/crossings_handback.rst, schematic). At 1.0 V peak and tt the
 controller does not hold the output: it takes over below its minimum supply, the output falls to about 0.55 V,
 and the hand-back returns the switches to the bridge every 2 us or so, so the output swings between 0.55 and
-0.70 V. The hand-back draws 3.8 uA at tt and VCTL 1.5 V and 10.4 uA at ff_hot and 1.8 V (the block with the
-reference, inputs as ideal half waves, schematic), most of the latter in the inverters that square the inputs.
+0.70 V. The hand-back draws 3.8 uA at tt and VCTL 1.5 V and 10.4 uA at ff_hot and 1.8 V (a plain ngspice run
+of the block with the reference, inputs as ideal half waves, outside make, schematic), most of the latter in the
+inverters that square the inputs.

@@ -610,3 +610,12 @@ the controller took 370 uW at tt and 1.5 V peak (368 before) and 679 uW at ff_ho
 there at 72.40% (72.85%). The two inverters that square the inputs carry 1.3 and 6.3 uA of it in slow crowbar
 across each sine: with 0.42/2 um devices in them the block drew 2.5 and 4.1 uA in the same runs. That change
 is not made, since it would need the ramps and CI run again.
+
+Measured peak at 1.8 V off its setting
+--------------------------------------
+
+With the hand-back in, the rect run at tt and 1.8 V peak measured 1.761 V against emf_1v8's 1.764 V floor
+(``signoff run`` on a clean clone, extracted); it had read 1.764 V, on the edge. The EMF file comes from
+tools/emf.py, which runs ngspice under its own settings, where the same EMF gave 1.804 V; under signoff the rect
+bench reads every peak 1.0 to 2.2% lower (1.191, 1.474 and 1.761 V at tt), and the hand-back's few uA on VCTL took
+the last 3 mV. Not mended: a search under the benches' own settings would find the EMF again; the row is listed.
